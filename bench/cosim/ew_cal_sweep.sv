@@ -1,0 +1,53 @@
+// Testbench wrapper for d_cosim: the product logic, with two overrides taken over at fixed times.
+// From UNTRIM_START_NS to UNTRIM_STOP_NS the trim is forced to the reset code 10000. From SWEEP_START_NS
+// CAL is forced high, so both preamp inputs sit on VREF, and the trim steps through every code from 0
+// to 31, STEP_CYCLES clock cycles each, for a static sweep on the same circuit that calibrated.
+`timescale 1ns / 1ps
+
+module ew_cal_sweep #(
+    parameter longint UNTRIM_START_NS = 64'd1_000_000_000,
+    parameter longint UNTRIM_STOP_NS  = 64'd1_000_000_000,
+    parameter longint SWEEP_START_NS  = 64'd1_000_000_000,
+    parameter int     STEP_CYCLES     = 5
+) (
+    input  wire [2:0] din,   // {CLK, POR_N, CMP}
+    output wire [7:0] dout   // {TRIM[4:0], CAL, CAL_DONE, WAIT}
+);
+
+  wire [4:0] trim;
+  wire cal, cal_done, waiting;
+
+  ew_cal logic_core (
+      .CLK(din[2]),
+      .POR_N(din[1]),
+      .CMP(din[0]),
+      .TRIM(trim),
+      .CAL(cal),
+      .CAL_DONE(cal_done),
+      .WAIT(waiting)
+  );
+
+  reg sweeping = 1'b0;
+  reg untrimmed = 1'b0;
+  reg [4:0] sweep_code = 5'd0;
+  integer cycles = 0;
+
+  always @(posedge din[2]) begin
+    untrimmed <= ($time >= UNTRIM_START_NS) && ($time < UNTRIM_STOP_NS);
+    if ($time >= SWEEP_START_NS) begin
+      if (!sweeping) begin
+        sweeping <= 1'b1;
+        cycles <= 0;
+      end else if (cycles == STEP_CYCLES - 1) begin
+        cycles <= 0;
+        if (sweep_code != 5'd31) sweep_code <= sweep_code + 5'd1;
+      end else begin
+        cycles <= cycles + 1;
+      end
+    end
+  end
+
+  wire [4:0] trim_out = sweeping ? sweep_code : untrimmed ? 5'b10000 : trim;
+  assign dout = {trim_out, cal | sweeping, cal_done, waiting};
+
+endmodule

@@ -1,0 +1,37 @@
+* Eupnea-Watch monitor testbench: power-up, calibration, slow trips and droop
+
+.include spice/ew_monitor.spice
+.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_cosim.vvp"]
+
+* supply sequence
+* 10 us ramp, calibrate, fast fall to 1.60 V, 1 mV/us down to 1.49 V and back up to 1.62 V,
+* return to 1.8 V, droop at 0.1 V/us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 60u {vdd} 62u 1.60 70u 1.60 180u 1.49 310u 1.62
++ 315u 1.8 335u 1.8 339u 1.40 345u 1.40)
+Rsupply vsup vdd 1
+
+* reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
+Bref vref_src 0 v = min(0.75*v(vsup), 0.9)
+Rref vref_src vref 10k
+Cref vref 0 1p
+
+* clock at the supply level, 1 MHz, 5 ns edges
+Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+Bclk clk_src 0 v = v(vsup)*v(clk_unit)
+Rclk clk_src clk 1k
+
+Xdut vdd 0 vref clk reset_n ew_monitor
+
+* reset load
+Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1
+Cload reset_n 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(clk) i(vsupply) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.wait) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+tran 5n 345u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata monitor.dat v(vdd) v(reset_n) v(clk) i(vsupply) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.wait) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+.endc
+.end

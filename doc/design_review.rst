@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan
+and the specification. Each finding below came with a failing case. The table keeps the case, how
+serious it is, what was changed, and the run that covers it. Row names are those of
+``signoff/eupnea.toml`` and the locked limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply ramped slowly, or settling at 1.565 V. The search ends between the trips and reset was
+       released on the falling tap, 25 mV below the rising trip.
+     - Serious
+     - The logic drives WAIT, high only while it waits for its start condition, and TAP_FALL is
+       RESET_N or WAIT. The exit cycles and the first release see the rising tap.
+     - ``slowstart`` bench, rows ``slowstart_release`` and ``slowstart_hold``
+   * - R2
+     - A 31-unit string has no 1.58 V tap (17 or 18 units give 91 mV or no hysteresis).
+     - Serious
+     - 93 equal units, taps at 54 and 53 units (1.5500 V and 1.5792 V).
+     - ``divider`` bench, rows ``divider_ratio_fall`` and ``divider_ratio_rise``; ``hysteresis``
+   * - R3
+     - Two microseconds a decision at ss_cold with 40 fF on the preamp output keeps a wrong bit when
+       a one-step residual arrives from a rail.
+     - Serious
+     - Five cycles a bit, the first synchroniser flop samples three cycles after the code change, and
+       the preamp output node is kept small.
+     - ``cal`` bench prints ``decide_max_us``; rows ``cal_code`` and ``mismatch_code``
+   * - R4
+     - With the DAC's sign read the wrong way round the search ends at 11111.
+     - Minor
+     - Ports FTAP and FREF, and set bits sink from FREF, so a rising code drives CMP low.
+     - ``cal`` bench static sweep, rows ``cal_sweep_monotonic`` and ``cal_code``
+   * - R5
+     - The trim range follows absolute temperature and is smallest at 0 C.
+     - Minor
+     - Coverage sized at 0 C, folding sources limited in their offset.
+     - ``mismatch`` bench prints the offset before trim, row ``mismatch_code_margin``
+   * - R6
+     - Quantisation and the ramp delay both lower the measured falling trip.
+     - Minor
+     - Budget lines of 2 mV and 3 mV.
+     - rows ``trip_fall`` and ``hysteresis`` at every corner
+   * - R7
+     - The reset delay from 50 mV below the trip is normally negative.
+     - Minor
+     - The sign is defined, the figure is listed under ``as_printed``, and the delay from the trip
+       itself is printed beside it (``trip_delay``).
+     - ``monitor`` bench, row ``reset_delay``
+   * - R8
+     - A late reference is taken for a high supply.
+     - Minor
+     - An input requirement in the datasheet (VREF within 1% once the supply passes 1.2 V), which the
+       testbenches model. The supply detector of the second review also keeps the logic in reset
+       below 1.2 V.
+     - ``sag`` bench (no reference below 1.2 V)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A dip to 1.1 V during the search, with the bias still valid, leaves the logic running with a
+       comparator that cannot decide, so a wrong code is held.
+     - Serious
+     - ew_hold has a supply detector. POR_N is asserted below a threshold between 1.2 V and 1.45 V at
+       every corner, so the dip resets the logic, which calibrates again on the way back up.
+     - ``caldip`` bench, rows ``dip_code`` and ``dip_hold``
+   * - S2
+     - Between 1.0 and 1.2 V the reference need not be valid. A sag to 1.1 V could release reset,
+       and a slow ramp could run the whole search there.
+     - Serious
+     - The same supply detector keeps BIAS_OK and POR_N low below 1.2 V, so RESET_N is held and the
+       logic waits.
+     - ``sag`` bench, rows ``sag_code``, ``sag_recal_code``, ``sag_hold`` and ``sag_por``
+   * - S3
+     - A trim wired in reverse passes every row, because the static sweep shares the wiring and the
+       mismatch limit is wider than the trim range.
+     - Serious
+     - The static sweep must show CMP changing exactly once, which a reversed or misweighted trim
+       cannot, and every mismatch sample's code is checked against its own sweep.
+     - rows ``cal_sweep_monotonic``, ``mismatch_sweep_monotonic`` and ``mismatch_code``. Runs with
+       known offsets near both ends of the range are not built yet and are listed as pending.

@@ -1,0 +1,76 @@
+"""Figures of the mismatch testbench (bench/mismatch.sp), one sample a run."""
+
+import argparse
+import os
+import sys
+
+from .measure import code_at, logic_edges, value_at
+from .monitor import calibration, trim_bits
+from .sweep import static_code, static_sweep, transitions
+from .waves import MeasureError, print_figures, read_wrdata
+
+# schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
+TRIMMED_FALL = (70e-6, 180e-6)
+UNTRIMMED_FALL = (200e-6, 270e-6)
+SWEEP_START = 285e-6
+CODE_TIME = 65e-6
+REFERENCE = 0.9
+FALL_RATIO = 54 / 93
+
+SIGNALS = ("v(vdd)", "v(reset_n)", "v(clk)", "v(xdut.cal_done)", "v(xdut.por_n)", "v(xdut.cmp)",
+           "v(xdut.d0)", "v(xdut.d1)", "v(xdut.d2)", "v(xdut.d3)", "v(xdut.d4)")
+
+
+def input_offset_mv(trip):
+    """Input-referred offset from a falling trip: the tap less the reference when reset asserts."""
+    return (trip * FALL_RATIO - REFERENCE) * 1e3
+
+
+def measure(waves):
+    t, vdd = waves["time"], waves["v(vdd)"]
+    t_done, _, cycles = calibration(waves)
+    if t_done >= CODE_TIME:
+        raise MeasureError(f"CAL_DONE rises at {t_done * 1e6:.1f} us, after the trimmed fall has begun")
+    edges = logic_edges(t, waves["v(reset_n)"], vdd, start=t_done)
+
+    def trip(span, name):
+        found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
+        if not found:
+            raise MeasureError(f"RESET_N does not fall during the {name} fall")
+        return value_at(t, vdd, found[0])
+
+    code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
+    trimmed = trip(TRIMMED_FALL, "trimmed")
+    untrimmed = trip(UNTRIMMED_FALL, "untrimmed")
+    levels = static_sweep(waves, SWEEP_START)
+    expected = static_code(levels)
+    return {
+        "vtrip_fall": trimmed,
+        "vtrip_untrimmed": untrimmed,
+        "offset_before_mv": input_offset_mv(untrimmed),
+        "offset_after_mv": input_offset_mv(trimmed),
+        "cycles": cycles,
+        "code": code,
+        "code_static": expected,
+        "code_error": abs(code - expected),
+        "code_margin": min(code, 31 - code),
+        "sweep_transitions": transitions(levels),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/mismatch.dat)")
+    args = parser.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mismatch.dat")
+    try:
+        figures = measure(read_wrdata(path, SIGNALS))
+    except MeasureError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

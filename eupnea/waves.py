@@ -1,0 +1,50 @@
+"""Reading ngspice wrdata files."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or a figure that cannot be measured."""
+
+
+def read_wrdata(path, required=()):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into a dict of arrays."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no wrdata header starting with 'time'")
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(row)} columns, the header has {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    waves = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    missing = [name for name in required if name.lower() not in waves]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return waves
+
+
+def print_figures(figures, out=None):
+    """Print figures as 'name = value' lines, the form that signoff reads."""
+    import sys
+
+    out = out or sys.stdout
+    for name, value in figures.items():
+        if value is None or (isinstance(value, float) and not math.isfinite(value)):
+            continue
+        out.write(f"{name} = {value:.6g}\n")
