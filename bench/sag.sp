@@ -3,9 +3,9 @@
 .include spice/ew_monitor.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_sag.vvp"]
 
-* supply: 0 to 1.8 V in 400 us (44 us between 1.0 and 1.2 V), down at 0.1 V/us to 1.1 V from 450 us,
-* held 40 us, back up at 0.1 V/us, static sweep from 580 us
-Vsupply vsup 0 pwl(0 0 400u 1.8 450u 1.8 457u 1.1 497u 1.1 504u 1.8 710u 1.8)
+* supply: 0 to vdd in 400 us (40 to 50 us between 1.0 and 1.2 V), down to 1.1 V from 450 us in 7 us,
+* held 40 us, back up in 7 us, static sweep from 580 us
+Vsupply vsup 0 pwl(0 0 400u {vdd} 450u {vdd} 457u 1.1 497u 1.1 504u {vdd} 710u {vdd})
 Rsupply vsup vdd 1
 
 * reference: a bandgap that gives nothing below 1.2 V and 0.9 V above

@@ -105,8 +105,26 @@ XMP10C RESET_B CMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24
 XMN10A RESET_B BIAS_OK RESET_S1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ wider for the series stack
 XMN10B RESET_S1 CAL_DONE RESET_S2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN10C RESET_S2 CMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP11 RESET_N RESET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ kit inverter and 20 fF outside
-XMN11 RESET_N RESET_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* release filter
+* RESET_N asserts at once but releases only after RESET_B has stayed low for about 1.5 us. On a fast
+* sag the reference can drop out below 1.2 V just before the supply detector asserts, which lets
+* CMP read high for a few hundred ns, and such a pulse must not release reset.
+XMRDELAY1 RDELAY_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the copy
+XMRDELAY2 RDELAY_2 VBP RDELAY_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRDELAY3 RDELAY RESET_B RDELAY_2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch
+XMRCLEAR RDELAY RESET_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast clear
+XCRDELAY RDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF
+XMP14A RSCHMITT_P RDELAY VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum stack
+XMP14B RELEASE_N RDELAY RSCHMITT_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP14C RSCHMITT_P RELEASE_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+XMN14A RSCHMITT_N RDELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum stack
+XMN14B RELEASE_N RDELAY RSCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN14C RSCHMITT_N RELEASE_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+
+* output
+XMP11 RESET_N RELEASE_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ kit inverter and 20 fF outside
+XMN11 RESET_N RELEASE_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHOLD RESET_N BIAS_OK_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hold pull-down, as strong as the output
 
 * TAP_FALL
@@ -118,11 +136,11 @@ XMP13 TAP_FALL TAP_RISE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as
 XMN13 TAP_FALL TAP_RISE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 Xwires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N POR_N RESET_B RESET_N
-+ TAP_FALL ew_hold_wires
++ TAP_FALL RDELAY RELEASE_N ew_hold_wires
 .ends ew_hold
 
 .subckt ew_hold_wires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N
-+ POR_N RESET_B RESET_N TAP_FALL
++ POR_N RESET_B RESET_N TAP_FALL RDELAY RELEASE_N
 C1 VBP VSS 2f
 C2 CMP VSS 2f
 C3 CAL_DONE VSS 2f
@@ -138,4 +156,6 @@ C12 POR_N VSS 3f
 C13 RESET_B VSS 1f
 C14 RESET_N VSS 3f
 C15 TAP_FALL VSS 3f
+C16 RDELAY VSS 2f
+C17 RELEASE_N VSS 1f
 .ends ew_hold_wires

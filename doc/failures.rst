@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and fix. A limit that is still missed
+lists every attempt with its figure, and stays in ``signoff/pending`` until it is met or three
+attempts show it out of reach.
+
+Supply detector released at 0.9 V
+---------------------------------
+
+The first supply detector in ew_hold compared a current (VDD - Vgs)/R through an NMOS diode with a
+mirrored bias current. Below about 1 V the bias PMOS (Vsg near 1.04 V at the unit current) starves,
+the mirrored current vanishes, and POR_N rose at 0.9 to 1.0 V. The detector now compares a PMOS
+replica of the bias diode over bias resistor units with the bias copy, so a starved bias starves the
+replica too. V_POR is 1.30 to 1.36 V rising at the three corners (``hold`` testbench).
+
+Reset released for 200 ns during a fast sag
+-------------------------------------------
+
+``sag`` testbench at ff_hot, supply from 1.98 V to 1.1 V in 7 us with the reference lost below
+1.2 V. The supply detector asserts about 1 us behind a falling supply, so between 1.2 V and 1.17 V
+the logic was still out of reset with CAL_DONE high, and CMP read high against the lost reference.
+RESET_N rose for 200 ns at 1.19 V. Fix: a release filter in ew_hold. RESET_N still asserts at once
+but releases only after the release condition has held for about 1.5 us. The measured rising trip
+moves up by about 1 mV (``monitor`` at ff_hot, 1.5803 V against 1.5792 V before).
+
+POR_N late on a fast sag (open)
+-------------------------------
+
+Same run. POR_N asserts at 1.167 V, so the row ``sag_por`` (POR_N low between 1.0 and 1.2 V) is
+missed at ff_hot. The logic sits in its done state for those 300 ns and reset stays asserted, but
+the row is kept as written.
+
+Attempt 1: the detector string was halved to 12 units at twice the current and the replica and
+mirror PMOS were made four times smaller, to cut the string's RC and the replica's gate load. In a
+0.126 V/us fall at ff_hot POR_N then asserted at 1.177 V, while the static threshold fell to
+1.22 to 1.28 V and the rising threshold broke (0.81 V at tt). Reverted.
+
+Slow bias restart after a deep droop (open)
+-------------------------------------------
+
+When the supply droops to 0.4 to 0.8 V and comes back, the start-up capacitor of ew_bias is still
+charged, so the kick does not fire and the loop regrows from leakage. The bias returns to its band
+13 to 49 us after the supply rises again, slowest at ss_cold. Reset is held meanwhile by ew_hold,
+so the cost is a later release. No run in CI droops that deep.
