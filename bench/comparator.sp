@@ -44,6 +44,8 @@ Xstage2 VDD_STAGE 0 OUT VBP CMP ew_stage2
 Xload_buf CMP 0 0 VDD VDD CMP_BUF sky130_fd_sc_hd__buf_1
 Xload_gate CMP CMP_BUF 0 0 VDD VDD LOAD_Y sky130_fd_sc_hd__nand2_1
 Cload_wire CMP 0 3f
+
+* wire from the core to the second stage
 Cout_wire OUT 0 1f
 
 .control

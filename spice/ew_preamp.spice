@@ -66,8 +66,10 @@ Xcasp_tap DIODE VCP FTAP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 p
 Xcasp_ref OUT VCP FREF VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode mirror, diode side on the tap branch
-* The bottom gates hang on the cascode drain, which keeps OUT free to fall to about 0.35 V, well
-* under the second-stage threshold. A self-cascode would need no VCN but leaves less swing.
+* We use VCN cascodes with the bottom gates on the cascode drain, so the bottom units keep the
+* Vds that VCN sets at every corner and OUT keeps its gain down to about 0.4 V, under the
+* second-stage threshold. A self-cascode would add a long device and its mismatch on each side.
+* Four units a side, because the branch carries only about 0.25 uA.
 Xcasn_tap DIODE VCN SINK_TAP VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xcasn_ref OUT VCN SINK_REF VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmirror_tap1 SINK_TAP DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

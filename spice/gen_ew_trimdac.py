@@ -34,6 +34,10 @@ def netlist():
     for index in range(1, DIODE_UNITS + 1):
         lines.append(device(f"unit_diode{index}", "UNIT", "UNIT", "VSS", "VSS", NFET, 1, 4))
 
+    lines += ["", "* bits, units of the VBN unit's size",
+              "* Each bit's pair steers the same current to FREF or FTAP, so the total stays constant.",
+              "* The conducting steering device cascodes the units with its gate at VDD, so the code step",
+              "* grows a few percent with the supply (about 7% from 1.55 to 1.98 V at ff_hot)."]
     for bit in range(BITS - 1, -1, -1):
         lines += ["", f"* bit {bit}, {2 ** bit} units, sinks from FREF when set"]
         for index in range(1, 2 ** bit + 1):
