@@ -83,14 +83,17 @@ Second review
        comparator that cannot decide, so a wrong code is held.
      - Serious
      - ew_hold has a supply detector. POR_N is asserted below a threshold between 1.2 V and 1.45 V at
-       every corner, so the dip resets the logic, which calibrates again on the way back up.
-     - ``caldip`` bench, rows ``dip_code`` and ``dip_hold``
+       every corner (1.337 V at the lowest), so the dip resets the logic, which calibrates again on
+       the way back up. The comparator must decide within the sampling time down to 1.3 V.
+     - ``caldip`` bench, rows ``dip_code`` and ``dip_hold``; ``hold`` bench, rows ``por_rise`` and
+       ``por_fall``; ``comparator`` bench at 1.3 V, row ``comparator_decide_low``
    * - S2
      - Between 1.0 and 1.2 V the reference need not be valid. A sag to 1.1 V could release reset,
        and a slow ramp could run the whole search there.
      - Serious
      - The same supply detector keeps BIAS_OK and POR_N low below 1.2 V, so RESET_N is held and the
-       logic waits.
+       logic waits. Its static threshold sits high enough that it still asserts above 1.2 V on a
+       0.126 V/us sag, where it lags by 0.08 to 0.10 V.
      - ``sag`` bench, rows ``sag_code``, ``sag_recal_code``, ``sag_hold`` and ``sag_por``
    * - S3
      - A trim wired in reverse passes every row, because the static sweep shares the wiring and the

@@ -12,7 +12,8 @@ The first supply detector in ew_hold compared a current (VDD - Vgs)/R through an
 mirrored bias current. Below about 1 V the bias PMOS (Vsg near 1.04 V at the unit current) starves,
 the mirrored current vanishes, and POR_N rose at 0.9 to 1.0 V. The detector now compares a PMOS
 replica of the bias diode over bias resistor units with the bias copy, so a starved bias starves the
-replica too. V_POR is 1.30 to 1.36 V rising at the three corners (``hold`` testbench).
+replica too. V_POR was then 1.30 to 1.36 V rising at the three corners (``hold`` testbench), and
+is 1.365 to 1.397 V since the fix for a fast sag below.
 
 Reset released for 200 ns during a fast sag
 -------------------------------------------
@@ -24,17 +25,34 @@ RESET_N rose for 200 ns at 1.19 V. Fix: a release filter in ew_hold. RESET_N sti
 but releases only after the release condition has held for about 1.5 us. The measured rising trip
 moves up by about 1 mV (``monitor`` at ff_hot, 1.5803 V against 1.5792 V before).
 
-POR_N late on a fast sag (open)
--------------------------------
+POR_N late on a fast sag
+------------------------
 
-Same run. POR_N asserts at 1.167 V, so the row ``sag_por`` (POR_N low between 1.0 and 1.2 V) is
-missed at ff_hot. The logic sits in its done state for those 300 ns and reset stays asserted, but
+Same run. POR_N asserted at 1.167 V, so the row ``sag_por`` (POR_N low between 1.0 and 1.2 V) was
+missed at ff_hot. The logic sat in its done state for those 300 ns and reset stayed asserted, but
 the row is kept as written.
 
 Attempt 1: the detector string was halved to 12 units at twice the current and the replica and
 mirror PMOS were made four times smaller, to cut the string's RC and the replica's gate load. In a
 0.126 V/us fall at ff_hot POR_N then asserted at 1.177 V, while the static threshold fell to
 1.22 to 1.28 V and the rising threshold broke (0.81 V at tt). Reverted.
+
+Cause, found by probing the detector alone (bias, ew_hold and its loads) on the same fall: the
+replica's gate node REPLICA carries about 90 um2 of gate and is pulled down only by the string
+current, so the replica's Vsg lags a falling supply; that lag, not the SENSE inverter, made most of
+the 0.125 V. Trials at ff_hot: a stronger SENSE inverter or a doubled source mirror made it later
+(more load on SENSE or REPLICA); smaller replica and mirror PMOS cut the lag to 0.06 V but, being
+shorter and narrower than the bias copy, out-ran the starved copy below 1 V and released POR_N at
+0.82 to 0.90 V on a slow rise, which is how attempt 1 broke.
+
+Fix (attempt 2): the devices stay as they were, the string is shortened to 11 units and runs at a
+full unit, with the sink doubled to two copies of COPY. Half the string resistance halves the RC
+that the lag comes from, and the Vsg at a full unit lifts the static threshold. ``hold``
+testbench: POR_N releases at 1.384 / 1.397 / 1.365 V and asserts at 1.359 / 1.373 / 1.337 V (tt,
+ss_cold, ff_hot). On the 0.126 V/us fall alone it asserts at 1.272 / 1.297 / 1.243 V, and
+``sag_por`` is met at all three corners (``sag`` testbench, ratio at most 1.6e-5). The monitor's
+quiescent current rises from 4.29 to 4.49 uA at tt. These figures are from ``signoff sim`` of each
+testbench at each corner; the CI run is named in the README.
 
 Slow bias restart after a deep droop (open)
 -------------------------------------------

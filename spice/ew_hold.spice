@@ -8,9 +8,11 @@ XMCOPY2 COPY VBP COPY_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4
 XMCOPY_N COPY COPY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2, sets most of the V_POR spread
 
 * supply string
-* V_POR is the Vsg of the replica at half a unit plus the PTAT drop of half a unit across 24
-* bias resistor units. Below about 1 V the replica starves with the bias, so a starved bias can't
-* make a low supply look good.
+* V_POR is the Vsg of the replica at one unit plus the PTAT drop of one unit across 11 bias
+* resistor units. The string is short and runs at a full unit so that REPLICA, loaded by about
+* 90 um2 of gate, follows a falling supply: at 0.126 V/us POR_N asserts 0.08 to 0.10 V below its
+* static level, so the static level sits 0.14 V or more above 1.2 V. Below about 1 V the replica
+* starves with the bias, so a starved bias can't make a low supply look good.
 XMREPLICA1 REPLICA_1 REPLICA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units in series, twice the copy stack
 XMREPLICA2 REPLICA_2 REPLICA REPLICA_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREPLICA3 REPLICA_3 REPLICA REPLICA_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,28 +27,16 @@ XRD7 STRING6 STRING7 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRD8 STRING7 STRING8 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRD9 STRING8 STRING9 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRD10 STRING9 STRING10 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD11 STRING10 STRING11 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD12 STRING11 STRING12 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD13 STRING12 STRING13 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD14 STRING13 STRING14 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD15 STRING14 STRING15 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD16 STRING15 STRING16 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD17 STRING16 STRING17 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD18 STRING17 STRING18 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD19 STRING18 STRING19 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD20 STRING19 STRING20 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD21 STRING20 STRING21 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD22 STRING21 STRING22 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD23 STRING22 STRING23 VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XRD24 STRING23 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=204
-XMHYST STRING23 SUPPLY_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorts one unit, about 17 mV of hysteresis
+XRD11 STRING10 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=204
+XMHYST STRING10 SUPPLY_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorts one unit, about 25 mV of hysteresis
 
 * supply comparison, SENSE high above V_POR
 XMSOURCE1 SOURCE_1 REPLICA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked as the replica
 XMSOURCE2 SOURCE_2 REPLICA SOURCE_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOURCE3 SOURCE_3 REPLICA SOURCE_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOURCE4 SENSE REPLICA SOURCE_3 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK SENSE COPY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one to one with COPY
+XMSINK1 SENSE COPY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of COPY, one unit
+XMSINK2 SENSE COPY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias-valid comparison, BIAS_SENSE low while the bias runs
 XMLEAK1 LEAK_1 REPLICA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long leaker, a tenth to a fifth of the string current
