@@ -37,22 +37,23 @@ mirror PMOS were made four times smaller, to cut the string's RC and the replica
 0.126 V/us fall at ff_hot POR_N then asserted at 1.177 V, while the static threshold fell to
 1.22 to 1.28 V and the rising threshold broke (0.81 V at tt). Reverted.
 
-Cause, found by probing the detector alone (bias, ew_hold and its loads) on the same fall: the
-replica's gate node REPLICA carries about 90 um2 of gate and is pulled down only by the string
-current, so the replica's Vsg lags a falling supply; that lag, not the SENSE inverter, made most of
-the 0.125 V. Trials at ff_hot: a stronger SENSE inverter or a doubled source mirror made it later
-(more load on SENSE or REPLICA); smaller replica and mirror PMOS cut the lag to 0.06 V but, being
-shorter and narrower than the bias copy, out-ran the starved copy below 1 V and released POR_N at
-0.82 to 0.90 V on a slow rise, which is how attempt 1 broke.
+We probed the detector alone (bias, ew_hold and its loads) on the same fall. The replica's gate
+node REPLICA carries about 90 um2 of gate and is pulled down only by the string current, so the
+replica's Vsg lags a falling supply, and that lag made most of the 0.125 V. The SENSE inverter
+added little. At ff_hot a stronger SENSE inverter or a doubled source mirror made POR_N later,
+because each adds load on SENSE or REPLICA. Smaller replica and mirror PMOS cut the lag to 0.06 V
+but, being shorter and narrower than the bias copy, out-ran the starved copy below 1 V and
+released POR_N at 0.82 to 0.90 V on a slow rise. That is how attempt 1 broke.
 
-Fix (attempt 2): the devices stay as they were, the string is shortened to 11 units and runs at a
-full unit, with the sink doubled to two copies of COPY. Half the string resistance halves the RC
-that the lag comes from, and the Vsg at a full unit lifts the static threshold. ``hold``
-testbench: POR_N releases at 1.384 / 1.397 / 1.365 V and asserts at 1.359 / 1.373 / 1.337 V (tt,
-ss_cold, ff_hot). On the 0.126 V/us fall alone it asserts at 1.272 / 1.297 / 1.243 V, and
-``sag_por`` is met at all three corners (``sag`` testbench, ratio at most 1.6e-5). The monitor's
-quiescent current rises from 4.29 to 4.49 uA at tt. These figures are from ``signoff sim`` of each
-testbench at each corner; the CI run is named in the README.
+Attempt 2 is the fix. The devices stay as they were, the string is shortened to 11 units and runs
+at a full unit, and the sink is doubled to two copies of COPY. Less than half the string resistance
+cuts the RC behind the lag, and the Vsg at a full unit lifts the static threshold. In the ``hold``
+testbench POR_N releases at 1.384, 1.397 and 1.365 V and asserts at 1.359, 1.373 and 1.337 V (tt,
+ss_cold, ff_hot). On the 0.126 V/us fall, in a probe deck of the detector alone that is not
+kept, it asserts at 1.272, 1.297 and 1.243 V. ``sag_por`` is met at all three corners with a
+ratio of at most 1.6e-5 (``sag`` testbench). The monitor's quiescent current rises from 4.29 to
+4.49 uA at tt. These figures come from ``signoff sim`` of each testbench at each corner, and the
+CI run named in the README repeats them.
 
 Slow bias restart after a deep droop (open)
 -------------------------------------------

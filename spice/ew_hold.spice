@@ -9,10 +9,10 @@ XMCOPY_N COPY COPY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.
 
 * supply string
 * V_POR is the Vsg of the replica at one unit plus the PTAT drop of one unit across 11 bias
-* resistor units. The string is short and runs at a full unit so that REPLICA, loaded by about
-* 90 um2 of gate, follows a falling supply: at 0.126 V/us POR_N asserts 0.08 to 0.10 V below its
-* static level, so the static level sits 0.14 V or more above 1.2 V. Below about 1 V the replica
-* starves with the bias, so a starved bias can't make a low supply look good.
+* resistor units. We keep the string short and at a full unit because REPLICA carries about 90 um2
+* of gate and must follow a falling supply. POR_N still asserts 0.08 to 0.10 V late on a 0.126 V/us
+* sag, and the static level sits at least 0.14 V above 1.2 V to cover that. Below about 1 V the
+* replica starves with the bias, so a starved bias can't make a low supply look good.
 XMREPLICA1 REPLICA_1 REPLICA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units in series, twice the copy stack
 XMREPLICA2 REPLICA_2 REPLICA REPLICA_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREPLICA3 REPLICA_3 REPLICA REPLICA_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
