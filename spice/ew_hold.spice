@@ -68,19 +68,11 @@ XMN6 RAW_N RAW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 * below 1 V. DELAY charges from the same current as COPY, only while both checks read good, and
 * into a larger capacitance, so such a pulse ends well before DELAY reaches the Schmitt threshold.
 * A dead bias never charges DELAY, and a fault clears it at once. The release takes about 5 us.
-XMDELAY1 DELAY_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the copy
-XMDELAY2 DELAY_2 VBP DELAY_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDELAY3 DELAY RAW_N DELAY_2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch
+Xdelay VDD VSS VBP RAW_N DELAY BIAS_OK_N ew_hold_ramp
 XMCLEAR DELAY RAW_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast clear
 XCDELAY DELAY VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 fF
 
-* Schmitt trigger, one clean edge off the DELAY ramp
-XMP7A SCHMITT_P DELAY VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum stack
-XMP7B BIAS_OK_N DELAY SCHMITT_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP7C SCHMITT_P BIAS_OK_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
-XMN7A SCHMITT_N DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum stack
-XMN7B BIAS_OK_N DELAY SCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN7C SCHMITT_N BIAS_OK_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+* BIAS_OK
 XMP8 BIAS_OK BIAS_OK_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 XMN8 BIAS_OK BIAS_OK_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -100,17 +92,9 @@ XMN10C RESET_S2 CMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.2
 * RESET_N asserts at once but releases only after RESET_B has stayed low for about 1.5 us. On a fast
 * sag the reference can drop out below 1.2 V just before the supply detector asserts, which lets
 * CMP read high for a few hundred ns, and such a pulse must not release reset.
-XMRDELAY1 RDELAY_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the copy
-XMRDELAY2 RDELAY_2 VBP RDELAY_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRDELAY3 RDELAY RESET_B RDELAY_2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch
+Xrelease VDD VSS VBP RESET_B RDELAY RELEASE_N ew_hold_ramp
 XMRCLEAR RDELAY RESET_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast clear
 XCRDELAY RDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF
-XMP14A RSCHMITT_P RDELAY VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum stack
-XMP14B RELEASE_N RDELAY RSCHMITT_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP14C RSCHMITT_P RELEASE_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
-XMN14A RSCHMITT_N RDELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum stack
-XMN14B RELEASE_N RDELAY RSCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN14C RSCHMITT_N RELEASE_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
 
 * output
 XMP11 RESET_N RELEASE_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ kit inverter and 20 fF outside
@@ -128,6 +112,20 @@ XMN13 TAP_FALL TAP_RISE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as
 Xwires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N POR_N RESET_B RESET_N
 + TAP_FALL RDELAY RELEASE_N ew_hold_wires
 .ends ew_hold
+
+* charge RAMP from a copy current while GO_N is low, Schmitt trigger for one clean edge
+.subckt ew_hold_ramp VDD VSS VBP GO_N RAMP OUT_N
+XMCHARGE1 CHARGE_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the copy
+XMCHARGE2 CHARGE_2 VBP CHARGE_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSWITCH RAMP GO_N CHARGE_2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+XMPA SCHMITT_P RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum stack
+XMPB OUT_N RAMP SCHMITT_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPC SCHMITT_P OUT_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+XMNA SCHMITT_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum stack
+XMNB OUT_N RAMP SCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNC SCHMITT_N OUT_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+.ends ew_hold_ramp
 
 .subckt ew_hold_wires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N
 + POR_N RESET_B RESET_N TAP_FALL RDELAY RELEASE_N
