@@ -30,13 +30,12 @@ from VDD.
 
 ## Results
 
-The table below is from the CI run of commit e53c55a (`.ci/run` on a clean clone with an empty
-HOME, 8 cores). `make test` took 711 s and `signoff run` ended SIGNOFF OPEN, with 31 of 37 items
+The table below is from the CI run of commit 023b372 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores). `make test` took 662 s and `signoff run` ended SIGNOFF OPEN, with 31 of 37 items
 passed. The six rows that are not measured belong to parts not built yet (the Verilog-A model, the
 logic testbench and the logic flow), and they are listed in `signoff/pending` with the rest of the
 open work. Every figure is from the schematic, with estimated wire loads and no layout. The rows
-are copied from `spec/table.md` of that run, without its Least and Greatest columns. Later commits
-changed only comments and documents.
+are copied from `spec/table.md` of that run, without its Least and Greatest columns.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -60,7 +59,7 @@ changed only comments and documents.
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  | not measured |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  | not measured |
 | Routing and antenna violations of the routed logic | at most 0 |  | violations |  | not measured |
-| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.03683 | mV | tt | met on the schematic |
+| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.048447 | mV | ss_cold | met on the schematic |
 | Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0013826 |  | ff_hot | met on the schematic |
 | Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | met on the schematic |
 | Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | met on the schematic |
@@ -71,8 +70,8 @@ changed only comments and documents.
 | Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.0276 | us | ss_cold | met on the schematic |
 | Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 12.7 | mV | ss_cold | met on the schematic |
 | Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 0.93857 | us | ss_cold vdd=1.3 | met on the schematic |
-| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3969 | V | ss_cold | met on the schematic |
-| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3728 | V | ss_cold | met on the schematic |
+| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.397 | V | ss_cold | met on the schematic |
+| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3729 | V | ss_cold | met on the schematic |
 | Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | met on the schematic |
 | Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.001463 |  | ff_hot | met on the schematic |
 | Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | met on the schematic |
@@ -88,7 +87,8 @@ changed only comments and documents.
 | `make sim` | Runs the monitor testbench at the typical corner and prints its figures |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs the Python packages, checks that every tool is present, and calls `make test`.
+`.ci/run` installs make, Python and pip from the distribution where they are missing and the Python
+packages, checks that every tool is present, and calls `make test`.
 
 ## Tools
 
