@@ -9,7 +9,10 @@ COSIM := bench/cosim
 IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_mismatch.vvp \
 	build/ew_cal_sweep_dip.vvp build/ew_cal_sweep_sag.vvp
 
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all deps sim test pytest signoff pending clean
+
+# Python packages that the measurements and their tests import
+PACKAGES := "pytest>=7" "numpy>=1.24"
 
 all: $(IMAGES)
 
@@ -24,8 +27,9 @@ build/ew_cal_sweep_cal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=70000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_mismatch.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
-	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.UNTRIM_START_NS=190000 -Pew_cal_sweep.UNTRIM_STOP_NS=275000 \
-		-Pew_cal_sweep.SWEEP_START_NS=285000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.ZERO_START_NS=190000 -Pew_cal_sweep.ZERO_STOP_NS=255000 \
+		-Pew_cal_sweep.UNTRIM_START_NS=262000 -Pew_cal_sweep.UNTRIM_STOP_NS=327000 \
+		-Pew_cal_sweep.SWEEP_START_NS=337000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_dip.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=110000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
@@ -33,16 +37,19 @@ build/ew_cal_sweep_dip.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 build/ew_cal_sweep_sag.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=580000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
-sim: all
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+sim: all deps
 	signoff sim signoff/eupnea.toml monitor --corner tt
 
-test: all pytest signoff pending
+test: all deps pytest signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; the verdict is the last line of each.
-signoff: all
+signoff: all deps
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \

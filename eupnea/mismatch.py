@@ -11,8 +11,9 @@ from .waves import MeasureError, print_figures, read_wrdata
 
 # schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
 TRIMMED_FALL = (70e-6, 180e-6)
-UNTRIMMED_FALL = (200e-6, 270e-6)
-SWEEP_START = 285e-6
+ZERO_FALL = (200e-6, 250e-6)
+RESET_CODE_FALL = (270e-6, 320e-6)
+SWEEP_START = 337e-6
 CODE_TIME = 65e-6
 REFERENCE = 0.9
 FALL_RATIO = 54 / 93
@@ -41,13 +42,16 @@ def measure(waves):
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
     trimmed = trip(TRIMMED_FALL, "trimmed")
-    untrimmed = trip(UNTRIMMED_FALL, "untrimmed")
+    zero = trip(ZERO_FALL, "zero-correction")
+    reset_code = trip(RESET_CODE_FALL, "reset-code")
     levels = static_sweep(waves, SWEEP_START)
     expected = static_code(levels)
     return {
         "vtrip_fall": trimmed,
-        "vtrip_untrimmed": untrimmed,
-        "offset_before_mv": input_offset_mv(untrimmed),
+        "vtrip_untrimmed": zero,
+        "vtrip_reset_code": reset_code,
+        "offset_before_mv": input_offset_mv(zero),
+        "offset_reset_code_mv": input_offset_mv(reset_code),
         "offset_after_mv": input_offset_mv(trimmed),
         "cycles": cycles,
         "code": code,

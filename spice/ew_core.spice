@@ -4,5 +4,5 @@
 
 .subckt ew_core VDD VSS VTAP VREF CAL VBN VBP VCN VCP D0 D1 D2 D3 D4 OUT
 Xpreamp VDD VSS VTAP VREF CAL VBN VBP VCN VCP FTAP FREF OUT ew_preamp
-Xtrim VDD VSS VBN D0 D1 D2 D3 D4 FTAP FREF ew_trimdac
+Xtrim VDD VSS VBN CAL D0 D1 D2 D3 D4 FTAP FREF ew_trimdac
 .ends ew_core

@@ -1,10 +1,13 @@
-// Testbench wrapper for d_cosim: the product logic, with two overrides taken over at fixed times.
-// From UNTRIM_START_NS to UNTRIM_STOP_NS the trim is forced to the reset code 10000. From SWEEP_START_NS
+// Testbench wrapper for d_cosim: the product logic, with overrides taken over at fixed times.
+// From ZERO_START_NS to ZERO_STOP_NS the trim is forced to 01111, the code of zero correction once CAL
+// has dropped, and from UNTRIM_START_NS to UNTRIM_STOP_NS to the reset code 10000. From SWEEP_START_NS
 // CAL is forced high, so both preamp inputs sit on VREF, and the trim steps through every code from 0
 // to 31, STEP_CYCLES clock cycles each, for a static sweep on the same circuit that calibrated.
 `timescale 1ns / 1ps
 
 module ew_cal_sweep #(
+    parameter longint ZERO_START_NS   = 64'd1_000_000_000,
+    parameter longint ZERO_STOP_NS    = 64'd1_000_000_000,
     parameter longint UNTRIM_START_NS = 64'd1_000_000_000,
     parameter longint UNTRIM_STOP_NS  = 64'd1_000_000_000,
     parameter longint SWEEP_START_NS  = 64'd1_000_000_000,
@@ -28,11 +31,13 @@ module ew_cal_sweep #(
   );
 
   reg sweeping = 1'b0;
+  reg zeroed = 1'b0;
   reg untrimmed = 1'b0;
   reg [4:0] sweep_code = 5'd0;
   integer cycles = 0;
 
   always @(posedge din[2]) begin
+    zeroed <= ($time >= ZERO_START_NS) && ($time < ZERO_STOP_NS);
     untrimmed <= ($time >= UNTRIM_START_NS) && ($time < UNTRIM_STOP_NS);
     if ($time >= SWEEP_START_NS) begin
       if (!sweeping) begin
@@ -47,7 +52,7 @@ module ew_cal_sweep #(
     end
   end
 
-  wire [4:0] trim_out = sweeping ? sweep_code : untrimmed ? 5'b10000 : trim;
+  wire [4:0] trim_out = sweeping ? sweep_code : zeroed ? 5'b01111 : untrimmed ? 5'b10000 : trim;
   assign dout = {trim_out, cal | sweeping, cal_done, waiting};
 
 endmodule

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from eupnea import mismatch
+from eupnea.waves import MeasureError
+from synthetic import clock, digital, pwl, supply_time, trim
+
+SUPPLY = [(0, 0), (10e-6, 1.62), (65e-6, 1.62), (67e-6, 1.60), (70e-6, 1.60), (180e-6, 1.49), (185e-6, 1.70),
+          (195e-6, 1.70), (200e-6, 1.60), (250e-6, 1.50), (255e-6, 1.70), (265e-6, 1.70), (270e-6, 1.60),
+          (320e-6, 1.50), (325e-6, 1.62), (467e-6, 1.62)]
+STEP = 4e-6
+
+
+def mismatch_waves(trimmed=1.549, zero=1.557, reset_code=1.5535, searched=19, threshold=19):
+    """A mismatch run with chosen trips on the three falls and a static sweep high up to 'threshold'."""
+    time = np.arange(0, 467e-6, 10e-9)
+    vdd = pwl(time, SUPPLY)
+    falls = [supply_time(SUPPLY, trimmed, 70e-6, 180e-6), supply_time(SUPPLY, zero, 200e-6, 250e-6),
+             supply_time(SUPPLY, reset_code, 270e-6, 320e-6)]
+    rises = [182e-6, 252e-6, 322e-6]
+    changes = [(0, 16), (40e-6, searched)]
+    cmp_edges = [9e-6]
+    level = True
+    for code in range(32):
+        start = mismatch.SWEEP_START + code * STEP
+        changes.append((start, code))
+        if (code <= threshold) != level:
+            cmp_edges.append(start + 1e-6)
+            level = not level
+    waves = {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(reset_n)": digital(time, vdd, sorted([45e-6, *falls, *rises])),
+        "v(clk)": clock(time, vdd),
+        "v(xdut.cal_done)": digital(time, vdd, [44e-6]),
+        "v(xdut.por_n)": digital(time, vdd, [6.9e-6]),
+        "v(xdut.cmp)": digital(time, vdd, cmp_edges),
+    }
+    waves.update(trim(time, vdd, changes))
+    return waves
+
+
+def test_known_run():
+    figures = mismatch.measure(mismatch_waves())
+    assert figures["vtrip_fall"] == pytest.approx(1.549, abs=0.2e-3)
+    assert figures["vtrip_untrimmed"] == pytest.approx(1.557, abs=0.2e-3)
+    assert figures["vtrip_reset_code"] == pytest.approx(1.5535, abs=0.2e-3)
+    # input-referred: 54/93 of the supply less 0.9 V
+    assert figures["offset_after_mv"] == pytest.approx(-0.581, abs=0.15)
+    assert figures["offset_before_mv"] == pytest.approx(4.065, abs=0.15)
+    assert figures["offset_reset_code_mv"] == pytest.approx(2.032, abs=0.15)
+    assert figures["code"] == 19
+    assert figures["code_static"] == 19
+    assert figures["code_margin"] == 12
+    assert figures["sweep_transitions"] == 1
+
+
+def test_falls_are_not_mixed_up():
+    # the zero-correction fall trips below the reset-code fall here, the other way round from above
+    figures = mismatch.measure(mismatch_waves(zero=1.541, reset_code=1.5455))
+    assert figures["offset_before_mv"] < figures["offset_reset_code_mv"]
+    assert figures["vtrip_untrimmed"] == pytest.approx(1.541, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("searched,error", [(21, 2), (17, 2)])
+def test_code_error_both_signs(searched, error):
+    assert mismatch.measure(mismatch_waves(searched=searched))["code_error"] == error
+
+
+def test_missing_fall_fails():
+    waves = mismatch_waves()
+    time = waves["time"]
+    # reset never asserts on the reset-code fall
+    waves["v(reset_n)"] = np.where((time > 265e-6) & (time < 325e-6), waves["v(vdd)"], waves["v(reset_n)"])
+    with pytest.raises(MeasureError):
+        mismatch.measure(waves)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "mismatch.dat"
+    path.write_text("time v(vdd)\n0 0\n1e-9 oops\n")
+    assert mismatch.main([str(path)]) == 1
