@@ -62,3 +62,24 @@ When the supply droops to 0.4 to 0.8 V and comes back, the start-up capacitor of
 charged, so the kick does not fire and the loop regrows from leakage. The bias returns to its band
 13 to 49 us after the supply rises again, slowest at ss_cold. Reset is held meanwhile by ew_hold,
 so the cost is a later release. No run in CI droops that deep.
+
+Calibrated trip 2 mV low
+------------------------
+
+The 30 mismatch samples of the CI run of 023b372 trimmed to 1.5452 to 1.5503 V at ss_cold, and the
+nominal part to 1.548 V at every corner. Two causes add up. The search keeps the largest code with CMP
+high, so the residual after trim lies between zero and one step on the side that lowers the falling
+trip, half a step (about 0.8 mV at the supply) on average. The comparator also lags the 1 mV/us fall
+of the testbench. Its output rests at the high rail and has to slew down to the stage-2 threshold
+on an overdrive that grows by 0.58 mV a microsecond, which costs about 1 mV more.
+
+Attempt 1 moved half a unit (two DAC units in series) from FTAP during the search to FREF after it,
+which centres the residual. ``signoff sim signoff/eupnea.toml monitor --corner tt,ss_cold,ff_hot``
+gave 1.5498, 1.5496 and 1.5485 V, and the first five mismatch samples at ss_cold 1.5482 to 1.5496 V
+with a mean of 1.5489 V, still 1.1 mV low from the lag.
+
+Attempt 2 is the fix. A whole unit moves across when CAL drops, which lifts the static trip by one
+step and centres the trip on the 1 mV/us fall. The same monitor runs gave 1.5502, 1.5500 and 1.5505
+V, and the first eight mismatch samples 1.5486 to 1.5515 V with a mean of 1.5500 V
+(``signoff sim signoff/eupnea.toml mismatch --corner ss_cold --samples 8``). The row
+``mismatch_trip_centre`` holds the mean over the 30 samples within 1 mV of 1.55 V.
