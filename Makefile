@@ -2,7 +2,7 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
-CONFIGS := signoff/eupnea.toml
+CONFIGS := signoff/eupnea.toml signoff/ew_core.toml
 RTL := rtl/ew_cal.sv
 COSIM := bench/cosim
 
@@ -11,10 +11,10 @@ IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_m
 
 .PHONY: all deps sim test pytest signoff pending clean
 
-# Python packages that the measurements and their tests import
-PACKAGES := "pytest>=7" "numpy>=1.24"
+# Python packages that the measurements, the layout script and their tests import
+PACKAGES := "pytest>=7" "numpy>=1.24" "klayout>=0.28"
 
-all: $(IMAGES)
+all: $(IMAGES) build/gds/ew_core.gds
 
 build:
 	mkdir -p build
@@ -27,9 +27,9 @@ build/ew_cal_sweep_cal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=70000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_mismatch.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
-	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.ZERO_START_NS=190000 -Pew_cal_sweep.ZERO_STOP_NS=255000 \
-		-Pew_cal_sweep.UNTRIM_START_NS=262000 -Pew_cal_sweep.UNTRIM_STOP_NS=327000 \
-		-Pew_cal_sweep.SWEEP_START_NS=337000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.ZERO_START_NS=122000 -Pew_cal_sweep.ZERO_STOP_NS=182000 \
+		-Pew_cal_sweep.UNTRIM_START_NS=184000 -Pew_cal_sweep.UNTRIM_STOP_NS=238000 \
+		-Pew_cal_sweep.SWEEP_START_NS=245000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_dip.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=110000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
@@ -40,10 +40,10 @@ build/ew_cal_sweep_sag.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
-sim: all deps
+sim: deps all
 	signoff sim signoff/eupnea.toml monitor --corner tt
 
-test: all deps pytest signoff pending
+test: deps all pytest signoff pending
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -62,3 +62,28 @@ pending:
 
 clean:
 	rm -rf build
+
+# Crossings of the specification's ranges, run outside CI. Each bench runs at every crossing and
+# keeps its log, and the target fails when any run misses a row or stops.
+CROSSINGS := ss_1v98_0c,ff_1v62_70c,ss_1v62_0c_rlow,ff_1v98_70c_rhigh,sf_1v8_27c,fs_1v8_27c
+CROSSING_BENCHES := monitor comparator hold startup bias_loop divider droop
+
+.PHONY: crossings
+crossings: all deps
+	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; exit $$status
+
+# Drawn core
+.PHONY: layout layout-png
+layout: build/gds/ew_core.gds
+
+build/gds/ew_core.gds: layout/ew_core.py layout/kit.py
+	$(PYTHON) layout/ew_core.py $@
+
+layout-png: doc/ew_core_layout.png
+
+doc/ew_core_layout.png: build/gds/ew_core.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@

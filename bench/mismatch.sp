@@ -4,17 +4,15 @@
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_mismatch.vvp"]
 
 * supply sequence
-* 10 us ramp and calibration, 1 mV/us fall 1.60 to 1.49 V with the search's code, then two 2 mV/us
-* falls 1.60 to 1.50 V, with 01111 forced from 190 to 255 us and 10000 from 262 to 327 us, then back
-* to vdd for the static sweep from 337 us
-Vsupply vsup 0 pwl(0 0 10u {vdd} 65u {vdd} 67u 1.60 70u 1.60 180u 1.49 185u 1.70 195u 1.70 200u 1.60
-+ 250u 1.50 255u 1.70 265u 1.70 270u 1.60 320u 1.50 325u {vdd} 467u {vdd})
+* 10 us ramp and calibration, 1 mV/us fall 1.58 to 1.52 V with the search's code, then two 2 mV/us
+* falls 1.59 to 1.51 V, with 01111 forced from 122 to 182 us and 10000 from 184 to 238 us, then back
+* to vdd for the static sweep from 245 us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 58u {vdd} 60u 1.58 120u 1.52 125u 1.70 133u 1.70 136u 1.59 176u 1.51
++ 181u 1.70 189u 1.70 192u 1.59 232u 1.51 237u {vdd} 375u {vdd})
 Rsupply vsup vdd 1
 
 * reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
-* ref_delay holds it at 0 V for a while, for the late-reference record outside CI
-.param ref_delay=0
-Bref vref_src 0 v = min(0.75*v(vsup), 0.9) * u(time - ref_delay)
+Bref vref_src 0 v = min(0.75*v(vsup), 0.9)
 Rref vref_src vref 10k
 Cref vref 0 1p
 
@@ -32,7 +30,7 @@ Cload reset_n 0 20f
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
-tran 5n 467u 0 20n
+tran 5n 375u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.dat v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)

@@ -10,11 +10,11 @@ from .sweep import static_code, static_sweep, transitions
 from .waves import MeasureError, print_figures, read_wrdata
 
 # schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
-TRIMMED_FALL = (70e-6, 180e-6)
-ZERO_FALL = (200e-6, 250e-6)
-RESET_CODE_FALL = (270e-6, 320e-6)
-SWEEP_START = 337e-6
-CODE_TIME = 65e-6
+TRIMMED_FALL = (60e-6, 120e-6)
+ZERO_FALL = (136e-6, 176e-6)
+RESET_CODE_FALL = (192e-6, 232e-6)
+SWEEP_START = 245e-6
+CODE_TIME = 57e-6
 REFERENCE = 0.9
 FALL_RATIO = 54 / 93
 

@@ -11,6 +11,7 @@ from .waves import MeasureError, print_figures, read_wrdata
 
 # schedule of bench/monitor.sp, in seconds
 IQ_WINDOW = (50e-6, 60e-6)
+IQ_SETTLE = 3e-6
 CODE_TIME = 60e-6
 SLOW_FALL = (70e-6, 180e-6)
 SLOW_RISE = (180e-6, 310e-6)
@@ -47,10 +48,21 @@ def measure(waves):
     figures["cal_cycles"] = cycles
     figures["code"] = code_at(t, trim_bits(waves), vdd, CODE_TIME)
     figures["hold_ratio"] = window_max(t, reset_n / np.maximum(vdd, 1e-3), t_hold, t_done)
-    figures["iq"] = -window_mean(t, waves["i(vsupply)"], *IQ_WINDOW) * 1e6
 
     edges = logic_edges(t, reset_n, vdd, start=t_hold)
     figures["reset_edges"] = len(edges)
+
+    # The release filter's Schmitt trigger draws a short crowbar current while its ramp passes through,
+    # so the window opens a little after the first release.
+    releases = [when for when, rising in edges if rising and when >= t_done]
+    if not releases:
+        problems.append("RESET_N is not released after calibration")
+    else:
+        iq_start = max(IQ_WINDOW[0], releases[0] + IQ_SETTLE)
+        if IQ_WINDOW[1] - iq_start < IQ_SETTLE:
+            problems.append(f"RESET_N is released at {releases[0] * 1e6:.1f} us, too late for the current window")
+        else:
+            figures["iq"] = -window_mean(t, waves["i(vsupply)"], iq_start, IQ_WINDOW[1]) * 1e6
 
     def edge_in(span, rising):
         found = [when for when, up in edges if up == rising and span[0] <= when <= span[1]]

@@ -81,22 +81,5 @@ Xmirror_ref2 SINK_REF DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0
 Xmirror_ref3 SINK_REF DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror_ref4 SINK_REF DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Xwires VSS CAL CAL_B GATE_TAP GATE_REF TAIL FTAP FREF DIODE OUT VBN VBP VCN VCP ew_preamp_wires
 .ends ew_preamp
 
-* estimated wire loads
-.subckt ew_preamp_wires VSS CAL CAL_B GATE_TAP GATE_REF TAIL FTAP FREF DIODE OUT VBN VBP VCN VCP
-Ccal CAL VSS 2f
-Ccal_b CAL_B VSS 1f
-Cgate_tap GATE_TAP VSS 2f
-Cgate_ref GATE_REF VSS 2f
-Ctail TAIL VSS 2f
-Cftap FTAP VSS 3f
-Cfref FREF VSS 3f
-Cdiode DIODE VSS 1.5f
-Cout OUT VSS 1.5f
-Cvbn VBN VSS 3f
-Cvbp VBP VSS 4f
-Cvcn VCN VSS 1f
-Cvcp VCP VSS 1f
-.ends ew_preamp_wires

@@ -62,22 +62,7 @@ def netlist():
     lines.append(device("invert_cal_p", "CAL_B", "CAL", "VDD", "VDD", PFET, 0.84, 0.15))
     lines.append(device("invert_cal_n", "CAL_B", "CAL", "VSS", "VSS", NFET, 0.42, 0.15))
 
-    bit_nets = " ".join(f"BIT{bit}" for bit in range(BITS))
-    inverted = " ".join(f"D{bit}_B" for bit in range(BITS))
-    ports = f"VSS MIRROR UNIT {bit_nets} OFFSET {inverted} CAL_B FTAP FREF VBN"
-    lines += ["", f"Xwires {ports} ew_trimdac_wires", ".ends ew_trimdac", "",
-              "* estimated wire loads", f".subckt ew_trimdac_wires {ports}",
-              "Cmirror MIRROR VSS 1f",
-              "* the unit gate line runs past all 40 units",
-              "Cunit UNIT VSS 6f"]
-    for bit in range(BITS):
-        lines.append(f"Cbit{bit} BIT{bit} VSS {1 + bit * 0.5:g}f")
-    lines.append("Coffset OFFSET VSS 1f")
-    for bit in range(BITS):
-        lines.append(f"Cd{bit}_b D{bit}_B VSS 1f")
-    lines.append("Ccal_b CAL_B VSS 1f")
-    lines += ["Cftap FTAP VSS 2f", "Cfref FREF VSS 2f", "Cvbn VBN VSS 1f",
-              ".ends ew_trimdac_wires"]
+    lines += ["", ".ends ew_trimdac"]
     return "\n".join(lines) + "\n"
 
 

@@ -5,19 +5,19 @@ from eupnea import mismatch
 from eupnea.waves import MeasureError
 from synthetic import clock, digital, pwl, supply_time, trim
 
-SUPPLY = [(0, 0), (10e-6, 1.62), (65e-6, 1.62), (67e-6, 1.60), (70e-6, 1.60), (180e-6, 1.49), (185e-6, 1.70),
-          (195e-6, 1.70), (200e-6, 1.60), (250e-6, 1.50), (255e-6, 1.70), (265e-6, 1.70), (270e-6, 1.60),
-          (320e-6, 1.50), (325e-6, 1.62), (467e-6, 1.62)]
+SUPPLY = [(0, 0), (10e-6, 1.62), (58e-6, 1.62), (60e-6, 1.58), (120e-6, 1.52), (125e-6, 1.70), (133e-6, 1.70),
+          (136e-6, 1.59), (176e-6, 1.51), (181e-6, 1.70), (189e-6, 1.70), (192e-6, 1.59), (232e-6, 1.51),
+          (237e-6, 1.62), (375e-6, 1.62)]
 STEP = 4e-6
 
 
 def mismatch_waves(trimmed=1.549, zero=1.557, reset_code=1.5535, searched=19, threshold=19):
     """A mismatch run with chosen trips on the three falls and a static sweep high up to 'threshold'."""
-    time = np.arange(0, 467e-6, 10e-9)
+    time = np.arange(0, 375e-6, 10e-9)
     vdd = pwl(time, SUPPLY)
-    falls = [supply_time(SUPPLY, trimmed, 70e-6, 180e-6), supply_time(SUPPLY, zero, 200e-6, 250e-6),
-             supply_time(SUPPLY, reset_code, 270e-6, 320e-6)]
-    rises = [182e-6, 252e-6, 322e-6]
+    falls = [supply_time(SUPPLY, trimmed, 60e-6, 120e-6), supply_time(SUPPLY, zero, 136e-6, 176e-6),
+             supply_time(SUPPLY, reset_code, 192e-6, 232e-6)]
+    rises = [123e-6, 179e-6, 235e-6]
     changes = [(0, 16), (40e-6, searched)]
     cmp_edges = [9e-6]
     level = True
@@ -71,7 +71,7 @@ def test_missing_fall_fails():
     waves = mismatch_waves()
     time = waves["time"]
     # reset never asserts on the reset-code fall
-    waves["v(reset_n)"] = np.where((time > 265e-6) & (time < 325e-6), waves["v(vdd)"], waves["v(reset_n)"])
+    waves["v(reset_n)"] = np.where((time > 185e-6) & (time < 236e-6), waves["v(vdd)"], waves["v(reset_n)"])
     with pytest.raises(MeasureError):
         mismatch.measure(waves)
 

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from eupnea import monitor
@@ -56,3 +57,20 @@ def test_main_prints_and_fails_on_missing(tmp_path, capsys):
     del waves["v(reset_n)"]
     write_wrdata(path, waves)
     assert monitor.main([str(path)]) == 1
+
+
+def test_iq_window_opens_after_the_release():
+    waves = monitor_waves(release=50.0e-6, iq=5e-6)
+    time = waves["time"]
+    # a crowbar pulse of 100 uA during the first 1 us after the release
+    pulse = (time >= 50.0e-6) & (time < 51.0e-6)
+    waves["i(vsupply)"] = np.where(pulse, -100e-6, waves["i(vsupply)"])
+    figures, problems = monitor.measure(waves)
+    assert problems == []
+    assert figures["iq"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_late_release_gives_no_iq():
+    figures, problems = monitor.measure(monitor_waves(release=58.5e-6, done=57.0e-6))
+    assert "iq" not in figures
+    assert any("current window" in problem for problem in problems)
