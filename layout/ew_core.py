@@ -17,34 +17,42 @@ wiring = Wiring(canvas)
 connect = wiring.connect
 
 # NMOS unit array
-# All 62 W=1 L=4 units and a ring of dummies share one pitch. A column is one diffusion strip with
+# All 64 W=1 L=4 units and a ring of dummies share one pitch. A column is one diffusion strip with
 # a lower and an upper unit on a shared VSS source and a drain at each end; the gates are poly
 # bars across the columns. The upper row has VBN (tail and DAC sink) at the sides and UNIT in the
 # middle, the lower row DIODE (cascode mirror) at the sides and UNIT in the middle.
+# The offset's half unit is the one column wired otherwise: its strip has VSS at the lower end,
+# OFFSET_HALF in the middle and OFFSET at the upper end, so its two units are in series.
 # Matching: the DAC diodes hold the centre four columns of both rows. Bits 4 and 3 sit at the same
-# distances on both sides of them in both rows, so their centroids are the array's centre, bit 2
+# distances on both sides of them in both rows, so their centroids are the diodes' centre, bit 2
 # next to them, and the single units of bits 1 and 0 and the offset unit at the ends of the UNIT
-# block, crosswise. The mirror halves alternate (tap ref tap ref | ref tap ref tap), so their
-# centroids coincide too.
+# block, crosswise. The series column is the only one without a mirror image. It closes the UNIT
+# block on the right, across the diodes from the offset unit, so the offset's three units are
+# spread over both sides. The mirror halves alternate (tap ref tap ref | ref tap ref tap), so
+# their centroids coincide too.
 UPPER = ("dummy tail tail tail tail tail tail tail "
-         "b1 b2 b4 b3 b4 b4 b3 b4 diode diode diode diode b4 b3 b4 b4 b3 b4 b2 b0 "
+         "b1 b2 b4 b3 b4 b4 b3 b4 diode diode diode diode b4 b3 b4 b4 b3 b4 b2 b0 half2 "
          "sink tail tail tail tail tail tail dummy").split()
 LOWER = ("dummy dummy dummy dummy mirror_tap mirror_ref mirror_tap mirror_ref "
-         "offset b2 b4 b3 b4 b4 b3 b4 diode diode diode diode b4 b3 b4 b4 b3 b4 b2 b1 "
+         "offset b2 b4 b3 b4 b4 b3 b4 diode diode diode diode b4 b3 b4 b4 b3 b4 b2 b1 half1 "
          "mirror_ref mirror_tap mirror_ref mirror_tap dummy dummy dummy dummy").split()
+# net at the strip end; half1 has its source there and its drain, OFFSET_HALF, in the middle
 DRAIN = {"tail": "TAIL", "sink": "MIRROR", "diode": "UNIT", "b4": "BIT4", "b3": "BIT3", "b2": "BIT2",
-         "b1": "BIT1", "b0": "BIT0", "offset": "OFFSET", "mirror_tap": "SINK_TAP",
-         "mirror_ref": "SINK_REF", "dummy": "VSS"}
-assert [UPPER.count(k) + LOWER.count(k) for k in ("tail", "sink", "mirror_tap", "mirror_ref", "diode",
-                                                  "b4", "b3", "b2", "b1", "b0", "offset")] \
-    == [13, 1, 4, 4, 8, 16, 8, 4, 2, 1, 1]
+         "b1": "BIT1", "b0": "BIT0", "offset": "OFFSET", "half1": "VSS", "half2": "OFFSET",
+         "mirror_tap": "SINK_TAP", "mirror_ref": "SINK_REF", "dummy": "VSS"}
+UNITS = {"tail": 13, "sink": 1, "mirror_tap": 4, "mirror_ref": 4, "diode": 8, "b4": 16, "b3": 8, "b2": 4,
+         "b1": 2, "b0": 1, "offset": 1, "half1": 1, "half2": 1}
+assert {kind: UPPER.count(kind) + LOWER.count(kind) for kind in UNITS} == UNITS
+assert sum(UNITS.values()) == 64 and len(UPPER) == len(LOWER)
+SERIES = [c for c, kind in enumerate(LOWER) if kind == "half1"]
+assert all(UPPER[c] == "half2" for c in SERIES)
 # gate bars: first and last column, net, sides with a gate contact
-UPPER_BARS = [(0, 0, "VSS", "low"), (1, 7, "VBN", "high"), (8, 27, "UNIT", "low high"),
-              (28, 34, "VBN", "low"), (35, 35, "VSS", "high")]
-LOWER_BARS = [(0, 3, "VSS", "low"), (4, 7, "DIODE", "low"), (8, 27, "UNIT", ""),
-              (28, 31, "DIODE", "high"), (32, 35, "VSS", "high")]
+UPPER_BARS = [(0, 0, "VSS", "low"), (1, 7, "VBN", "high"), (8, 28, "UNIT", "low high"),
+              (29, 35, "VBN", "low"), (36, 36, "VSS", "high")]
+LOWER_BARS = [(0, 3, "VSS", "low"), (4, 7, "DIODE", "low"), (8, 28, "UNIT", ""),
+              (29, 32, "DIODE", "high"), (33, 36, "VSS", "high")]
 # gaps widened for bar ends and gate contacts, after these columns
-ARRAY_GAPS = {0: 0.47, 3: 0.85, 7: 1.2, 27: 1.2, 31: 0.85, 34: 0.47}
+ARRAY_GAPS = {0: 0.47, 3: 0.85, 7: 1.2, 28: 1.2, 32: 0.85, 35: 0.47}
 UNIT_W, UNIT_L = 1.0, 4.0
 DUMMY_ROW = 2 * SD + UNIT_L
 
@@ -93,16 +101,29 @@ for y in (bottom_dummies, top_dummies):
     bar(0, len(columns) - 1, (y + SD, y + SD + UNIT_L), "VSS", "low")
 
 # The lower UNIT bar has no contact of its own: poly beside the UNIT block joins it to the upper one.
-for x in (columns[8] - HEAD, columns[27] + UNIT_W + 0.1):
+for x in (columns[8] - HEAD, columns[28] + UNIT_W + 0.1):
     canvas.box("poly", x, lower_gate[0], x + HEAD - 0.1, upper_gate[1])
 canvas.box("poly", columns[8] - HEAD, lower_gate[0], columns[8], lower_gate[1])
-canvas.box("poly", columns[27] + UNIT_W, lower_gate[0], columns[27] + UNIT_W + HEAD, lower_gate[1])
+canvas.box("poly", columns[28] + UNIT_W, lower_gate[0], columns[28] + UNIT_W + HEAD, lower_gate[1])
 
 # VSS in li: shared sources, dummies, their gate contacts, ring
 ring_li = (ring_left + TAP / 2 - CONTACT / 2, ring_right + TAP / 2 + CONTACT / 2)
-for y in [main[0].sd[1][1]] + [row[0].sd[k][1] for row in dummy_rows for k in (0, 1)]:
+for y in [row[0].sd[k][1] for row in dummy_rows for k in (0, 1)]:
     canvas.li(ring_li[0], y - CONTACT / 2, ring_li[1], y + CONTACT / 2)
-for end, first, last in ((0, 0, 3), (0, 32, 35), (2, 0, 0), (2, 35, 35)):
+
+# The middle VSS line is broken at each series column, whose middle is OFFSET_HALF, and each piece
+# is fed from the ring at its own end. The column's lower end reaches the bottom dummies' VSS line.
+middle = main[0].sd[1][1]
+ends = [ring_li[0]]
+for c in SERIES:
+    ends += [columns[c - 1] + UNIT_W + 0.005, columns[c + 1] - 0.005]
+ends.append(ring_li[1])
+for x0, x1 in zip(ends[::2], ends[1::2]):
+    canvas.li(x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+for c in SERIES:
+    canvas.li(columns[c] - 0.005, dummy_rows[0][c].sd[1][1] - CONTACT / 2, columns[c] + UNIT_W + 0.005,
+              main[c].sd[0][1] + CONTACT / 2)
+for end, first, last in ((0, 0, 3), (0, 33, 36), (2, 0, 0), (2, 36, 36)):
     y = main[0].sd[end][1]
     x0 = ring_li[0] if first == 0 else columns[first] - 0.005
     x1 = ring_li[1] if last == len(columns) - 1 else columns[last] + UNIT_W + 0.005
@@ -294,7 +315,7 @@ for x in (ring_left + TAP / 2, ring_right + TAP / 2):
 connect("VBN", edge_pin(array_band, "left"))
 
 # DAC nets past the array's right end, up to the local band and the PMOS band
-SPINE_X = 52.6
+SPINE_X = ring_right + 1.5
 for k, net in enumerate(["BIT4", "BIT3", "BIT2", "BIT1", "BIT0", "OFFSET"]):
     connect(net, spine(SPINE_X + k * TRACK_PITCH, array_band, local_band))
 connect("MIRROR", spine(pmos_columns[-1] + 0.5, array_band, pmos_band))

@@ -52,11 +52,14 @@ def netlist():
         lines.append(device(f"invert{bit}_n", f"D{bit}_B", f"D{bit}", "VSS", "VSS",
                             NFET, 0.42, 0.15))
 
-    lines += ["", "* offset unit, on FTAP during the search and on FREF after it",
-              "* The search keeps the largest code with CMP high, so it leaves up to one step on one side,",
-              "* and the comparator lags the 1 mV/us falling supply by about one more half step. Moving one",
-              "* unit across when CAL drops lifts the static trip by one step, which centres both."]
+    lines += ["", "* offset, one and a half units, on FTAP during the search and on FREF after it",
+              "* The search keeps the largest code with CMP high, so the static trip lies up to one step",
+              "* low, and the comparator lags the 1 mV/us falling supply by about one more step. Moving",
+              "* one and a half units across when CAL drops centres the trip on that fall. Two units in",
+              "* series make the half unit."]
     lines.append(device("offset_unit", "OFFSET", "UNIT", "VSS", "VSS", NFET, 1, 4))
+    lines.append(device("offset_half1", "OFFSET_HALF", "UNIT", "VSS", "VSS", NFET, 1, 4))
+    lines.append(device("offset_half2", "OFFSET", "UNIT", "OFFSET_HALF", "VSS", NFET, 1, 4))
     lines.append(device("steer_offset_ref", "FREF", "CAL_B", "OFFSET", "VSS", NFET, 0.42, 0.5))
     lines.append(device("steer_offset_tap", "FTAP", "CAL", "OFFSET", "VSS", NFET, 0.42, 0.5))
     lines.append(device("invert_cal_p", "CAL_B", "CAL", "VDD", "VDD", PFET, 0.84, 0.15))
