@@ -87,3 +87,8 @@ layout-png: doc/ew_core_layout.png
 
 doc/ew_core_layout.png: build/gds/ew_core.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
+
+# Late reference on the mismatch samples at ss_cold, run outside CI
+.PHONY: lateref
+lateref: deps all
+	signoff sim bench/lateref.toml lateref --corner ss_cold -j 4 --out build/lateref

@@ -103,3 +103,93 @@ Second review
        cannot, and every mismatch sample's code is checked against its own sweep.
      - rows ``cal_sweep_monotonic``, ``mismatch_sweep_monotonic`` and ``mismatch_code``. Runs with
        known offsets near both ends of the range are not built yet and are listed as pending.
+
+Third review and runs of the first circuit
+------------------------------------------
+
+The plan gained its drawn core, model, logic testbench and flow, and was read again against the
+built netlists. Runs of the first circuit at conditions that CI does not cover added the findings
+P1 to P6. C1 to C3 belong to the model and the logic testbench, which are not built yet, so they
+name the rows that will cover them and stay listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The model takes its parameters from the same divider that its transistor run simulates, so a
+       tap one unit off moves both sides together and ``model_agreement`` stays clean.
+     - Serious
+     - Own rows hold the model's falling trip to 1.53 to 1.57 V and its hysteresis to 20 to 40 mV at
+       every corner, and the model-moving fault is aimed at them.
+     - ``model`` bench (not built yet, pending under ``model`` and ``fault_circuit_model``)
+   * - C2
+     - A search that never tries its LSB ends within 1 LSB of every expected code, so rows with a
+       1 LSB limit pass it.
+     - Serious
+     - Each known offset sits in the middle of a code step, and the logic testbench requires the
+       exact code and the exact cycle count.
+     - ``logic_bench`` (not built yet, pending) and the logic fault
+   * - C3
+     - With the trim's sign reversed in the model, the search keeps every bit and ends at 11111.
+     - Serious
+     - offset = os0 + (2c - 31) step with a positive step, taken from the core's static offsets.
+     - the model's CMP changes over its 32 codes (not built yet, pending under ``model``)
+   * - C4
+     - A layout fault that swaps gates and drains of the input pair together keeps a consistent pair,
+       which LVS matches.
+     - Minor
+     - The planted fault exchanges only the lower row's drain straps (FTAP with FREF).
+     - ``lvs`` in ``signoff/ew_core.toml``, fault ``layout_drain_swap``
+   * - C5
+     - Extraction roughly doubles the whole-monitor runs, and the faults and the core's own
+       configuration add to CI time.
+     - Minor
+     - An extracted mismatch sample was timed as soon as the core was drawn (218 s), and the mismatch
+       testbench was shortened from 467 us to 375 us of simulated time.
+     - the CI time in the README
+   * - P1
+     - A whole-monitor run at ss_cold with the supply falling 1.3 V in 2 us stopped with "time
+       reversal" in the Icarus shim.
+     - Minor
+     - The testbench runs with a 2 ns maximum step, under which it completes at every corner. See
+       ``doc/failures.rst``, time reversal in the deep droop testbench.
+     - ``deepdroop`` testbench, rows ``deepdroop_assert``, ``deepdroop_hold``, ``deepdroop_code``
+       and ``deepdroop_release``
+   * - P2
+     - After a deep droop at ss_cold the start-up capacitor stays charged, the kick does not fire and
+       the bias stays off, so reset is held for good.
+     - Serious
+     - The start-up branch compares START with the supply and fires whenever the loop carries no
+       current. See ``doc/failures.rst``, bias restart after a droop.
+     - ``droop`` testbench, row ``bias_restart``
+   * - P3
+     - The monitor testbench read 8.9 uA at ff, 1.98 V, 70 C with high-resistance passives.
+     - Minor
+     - The release came late at that crossing and the current window caught the release filter's
+       Schmitt trigger on its slow ramp. The window now opens 3 us after the first release. The
+       quiescent current there is 4.5 uA.
+     - ``make crossings``, ``doc/crossings.rst``
+   * - P4
+     - The untrimmed offset was read at code 10000, one step from zero correction.
+     - Minor
+     - With the offset units on FREF, 01111 gives zero correction. The mismatch testbench has a fall
+       at 01111 (``offset_before_mv``) and one at 10000 (``offset_reset_code_mv``).
+     - ``mismatch`` testbench
+   * - P5
+     - A reference that arrives after POR_N releases leaves the upper bits decided against 0 V.
+     - Minor
+     - The datasheet requires VREF within 1% of 0.9 V before POR_N releases, that is before the
+       supply passes 1.2 V. A reference-valid input is left for a later release.
+     - ``make lateref``, recorded in ``doc/records.rst``
+   * - P6
+     - The calibrated trip sat about 2 mV low over the mismatch samples.
+     - Minor
+     - One and a half DAC units move from FTAP to FREF when CAL drops, which centres the trip on the
+       1 mV/us fall. See ``doc/failures.rst``.
+     - row ``mismatch_trip_centre``

@@ -55,13 +55,65 @@ ratio of at most 1.6e-5 (``sag`` testbench). The monitor's quiescent current ris
 4.49 uA at tt. These figures come from ``signoff sim`` of each testbench at each corner, and the
 CI run named in the README repeats them.
 
-Slow bias restart after a deep droop (open)
--------------------------------------------
+Bias restart after a droop
+--------------------------
 
-When the supply droops to 0.4 to 0.8 V and comes back, the start-up capacitor of ew_bias is still
-charged, so the kick does not fire and the loop regrows from leakage. The bias returns to its band
-13 to 49 us after the supply rises again, slowest at ss_cold. Reset is held meanwhile by ew_hold,
-so the cost is a later release. No run in CI droops that deep.
+The first start-up branch of ew_bias kicked the loop while START, a MIM capacitor charged from the
+loop current, was below an inverter's threshold. At power-up from 0 V that works. When the supply
+drooped below about 1 V and came back, START was still charged above the threshold, the kick did not
+fire, and the loop regrew from its leakage or not at all. The ``droop`` testbench, run on the former
+ew_bias (``signoff sim signoff/eupnea.toml droop --corner tt,ss_cold,ff_hot`` on a copy of commit
+953f3ec with the testbench added), shows it. At ss_cold the unit current was still 7 to 26 pA,
+against 83 nA before the droops, 40 us after the supply came back from seven of the ten droops.
+Only the fast droop to 0.2 V, the brief one and the one with a 5 us return restarted the loop. At tt
+and ff_hot every droop restarted, the slowest after 5.8 and 2.8 us. Reset is held by ew_hold while
+the bias is off, so the monitor did not release falsely, but it stayed in reset.
+
+The fix compares START with the supply instead of with a fixed threshold. A low-threshold PMOS
+(XMDETECT) pulls KICK up whenever VDD stands about 0.5 V above START, and a unit copy of the sink
+(XMSENSE) holds KICK down whenever the loop carries current. After any droop, the supply comes back
+faster than START can follow, so the kick fires until the loop runs. The ``droop`` testbench drives
+ten droops to 0.2 to 1.0 V with 0.5 us and 5 us edges. The worst time from the supply passing 1.45 V
+on its way back to the unit current inside 10% of its value is 1.54, 1.85 and 1.32 us at tt, ss_cold
+and ff_hot (``signoff sim signoff/eupnea.toml droop``), against 10 us in the row ``bias_restart``.
+The start-up rows did not move much. ``bias_start`` reads 1.21 V at worst, and the loop gain stays
+near -9 dB.
+
+Time reversal in the deep droop testbench
+-----------------------------------------
+
+The ``deepdroop`` testbench takes the whole monitor through calibration, then the supply to 0.5 V
+in 2 us and back. With a 20 ns maximum step, ngspice rejected a time step at ss_cold just after POR_N
+fell, after the logic in d_cosim had already advanced. The Icarus shim printed "time reversal" and
+the run is void. The testbench now uses a 2 ns maximum step, and all three corners run to the end.
+RESET_N asserts 0.26 to 0.32 us after the supply falls through 1.55 V, the new calibration lands on
+the first code (16) and reset is released 39 to 44 us after the supply passes the rising trip
+(``signoff sim signoff/eupnea.toml deepdroop`` at tt, ss_cold and ff_hot).
+
+Quiescent current window on the release filter
+----------------------------------------------
+
+At ff, 1.98 V, 70 C with high-resistance passives (``make crossings``) the ``monitor`` testbench read
+8.94 uA. The release came late there, at 50.74 us, and the fixed window from 50 to 60 us caught the
+release filter's Schmitt trigger on its slow ramp, with an 88 uA peak and 46.8 pC in all. The window
+now opens 3 us after the first release that follows CAL_DONE. The quiescent current at that crossing
+is 4.53 uA.
+
+Drawn core
+----------
+
+Drawing ew_core ran into the following. The first two were fixed before the layout was kept, the
+last two are the cost of the drawn core.
+
+- LVS refused the schematic's ideal wire capacitors, which have no device in the layout. They were
+  removed from ew_core once it had a layout, since its extraction brings the real wire loads.
+- The first DRC runs flagged nwell.1, licon.1, licon.3, licon.7, li.3, ct.2, via.2 and m1.2. Each was
+  a spacing or enclosure in the drawing script, fixed there.
+- The trim range at the input came out about 3% wider extracted than on the schematic, with the
+  input pair drawn in fingers. That is on the safe side of ``comparator_range``.
+- The comparator decides more slowly extracted than on the schematic (1.26 us against 0.90 us at
+  ss_cold), from the wiring capacitance that the drawn core adds. The 2.5 us limit of
+  ``comparator_decide`` still holds.
 
 Calibrated trip 2 mV low
 ------------------------

@@ -49,15 +49,18 @@ Xwires VSS VBN VBP DEGEN ew_bias_loop_wires
 .ends ew_bias_loop
 
 * start-up
-* START rests low from power-up, so KICK is high, XMKICK pulls VBP down and XMLIFT raises VBN.
-* Once the PMOS side conducts, XMCHARGE lifts START to VDD and the inverter turns both off.
-* After a droop below about 0.8 V, START can stay above the inverter threshold. The loop then
-* regrows from its leakage, which took up to 50 us at ss_cold.
+* START holds the supply level at which the loop last ran, charged by XMCHARGE from the loop current.
+* When a droop starves the loop, the sinks pull VBP to ground and XMCHARGE lets START follow the
+* supply down, though at ss_cold no lower than 0.5 to 0.9 V. Whenever the supply stands about 0.5 V
+* above START while the loop carries no current, KICK rises, XMKICK pulls VBP down and XMLIFT raises
+* VBN. That is the case at power-up and after a droop of any depth or edge. In steady state START
+* sits at VDD and KICK at ground, so the branch draws only the leakage of XMDETECT, about 1 nA at
+* ff_hot.
 .subckt ew_bias_start VDD VSS VBN VBP
 XMCHARGE START VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCSTART START VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XMINV_P KICK START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMINV_N KICK START VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCSTART START VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ sets the kick length at power-up
+XMDETECT KICK START VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, START can be left at 0.9 V
+XMSENSE KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, a running loop holds KICK down
 XMKICK VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLIFT VDD KICK VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xwires VSS START KICK ew_bias_start_wires

@@ -71,3 +71,61 @@ def write_wrdata(path, waves):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.9e")
+
+
+# droops of bench/droop.sp: level (V), fall, hold and rise (us), one every 70 us from 40 us
+DROOP_SHAPES = [(0.2, 5, 10, 10), (0.5, 5, 10, 10), (0.8, 5, 10, 10), (1.0, 5, 10, 10), (0.2, 0.5, 10, 0.5),
+                (0.5, 0.5, 10, 0.5), (0.8, 0.5, 10, 0.5), (0.2, 0.5, 1, 0.5), (0.5, 0.5, 10, 10), (0.2, 5, 10, 5)]
+
+
+def droop_supply(vdd):
+    points = [(0, 0), (10e-6, vdd)]
+    for index, (level, fall, hold, rise) in enumerate(DROOP_SHAPES):
+        start = (40 + 70 * index) * 1e-6
+        points += [(start, vdd), (start + fall * 1e-6, level), (start + (fall + hold) * 1e-6, level),
+                   (start + (fall + hold + rise) * 1e-6, vdd)]
+    return points + [(740e-6, vdd)]
+
+
+def droop_waves(restarts, vdd=1.62, unit=80e-9, overshoot=0.0, stop=740e-6):
+    """A bias droop run. restarts gives, for each droop, when the unit current is back (us after the
+    supply passes 1.45 V on its way back), or None for a loop that stays off to the end. The current
+    leaves its band halfway down each fall, and may overshoot by a fraction for 2 us on its return."""
+    time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
+    points = droop_supply(vdd)
+    current = np.full(len(time), unit)
+    for index, ((level, fall, hold, rise), restart) in enumerate(zip(DROOP_SHAPES, restarts)):
+        start = (40 + 70 * index) * 1e-6
+        back = supply_time(points, 1.45, start + (fall + hold) * 1e-6, start + (fall + hold + rise) * 1e-6)
+        off = start + 0.5 * fall * 1e-6
+        on = time[-1] + 1 if restart is None else back + restart * 1e-6
+        current = np.where((time >= off) & (time < on), 5e-12, current)
+        current = np.where((time >= on) & (time < on + 2e-6), unit * (1 + overshoot), current)
+    return {"time": time, "v(vdd)": pwl(time, points), "i(vsense)": current}
+
+
+def deepdroop_supply(vdd):
+    return [(0, 0), (10e-6, vdd), (60e-6, vdd), (62e-6, 0.5), (72e-6, 0.5), (77e-6, vdd), (180e-6, vdd)]
+
+
+def deepdroop_waves(vdd=1.8, assert_lag=0.2e-6, first_code=17, code=17, done=125e-6, release=126.6e-6,
+                    glitch=None):
+    """A deep droop run of the whole monitor. The second calibration ends at done (None for never) and
+    reset is released at release (None for never). glitch is a time at which RESET_N rises for 1 us."""
+    time = np.linspace(0, 180e-6, 18001)
+    points = deepdroop_supply(vdd)
+    supply = pwl(time, points)
+    t_assert = supply_time(points, 1.55, 60e-6, 62e-6) + assert_lag
+    reset_edges = [45.2e-6, t_assert] + ([] if release is None else [release])
+    if glitch is not None:
+        reset_edges += [glitch, glitch + 1e-6]
+    waves = {
+        "time": time,
+        "v(vdd)": supply,
+        "v(reset_n)": digital(time, supply, sorted(reset_edges)),
+        "v(clk)": clock(time, supply),
+        "v(xdut.cal_done)": digital(time, supply, [44e-6, 61.5e-6] + ([] if done is None else [done])),
+        "v(xdut.por_n)": digital(time, supply, [6.9e-6, 61.5e-6, 82e-6]),
+    }
+    waves.update(trim(time, supply, [(0, 16), (40e-6, first_code), (61.5e-6, 16), (120e-6, code)]))
+    return waves

@@ -1,0 +1,38 @@
+* Eupnea-Watch deep droop testbench: power-up, calibration, a droop to 0.5 V and the new calibration
+
+.include spice/ew_monitor.spice
+.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_cosim.vvp"]
+
+* supply sequence
+* 10 us ramp, calibrate, down to 0.5 V in 2 us from 60 us, held 10 us, back up in 5 us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 60u {vdd} 62u 0.5 72u 0.5 77u {vdd} 180u {vdd})
+Rsupply vsup vdd 1
+
+* reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
+Bref vref_src 0 v = min(0.75*v(vsup), 0.9)
+Rref vref_src vref 10k
+Cref vref 0 1p
+
+* clock at the supply level, 1 MHz, 5 ns edges
+Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+Bclk clk_src 0 v = v(vsup)*v(clk_unit)
+Rclk clk_src clk 1k
+
+Xdut vdd 0 vref clk reset_n ew_monitor
+
+* reset load
+Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1
+Cload reset_n 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+* The maximum step is 2 ns. The logic in d_cosim can't step back. With 20 ns, or with 5 ns at 1.65 V,
+* ngspice rejected a step at ss_cold just after POR_N fell on the droop, so the logic had run ahead,
+* and the run printed "Error: time reversal ... in Icarus Shim VPI", which voids it.
+tran 5n 180u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata deepdroop.dat v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+.endc
+.end

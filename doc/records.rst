@@ -1,0 +1,126 @@
+Records
+=======
+
+Runs that are too long for CI, or that show a condition of use rather than a row, are made with a
+make target and recorded here with the commit that they ran on.
+
+Late reference
+--------------
+
+The search compares the tap with VREF while both preamplifier inputs are tied to the reference, so
+it needs the reference settled when CAL rises. The start condition cannot tell a late reference
+from a high supply, because it only sees the supply. The datasheet therefore requires VREF within
+1% of 0.9 V before POR_N releases, which is no later than the supply passing 1.2 V. A bandgap that
+starts with the supply meets this.
+
+``make lateref`` shows what happens when that condition is broken. It runs ``bench/lateref.sp`` on
+the 30 mismatch samples at ss_cold, with the schematic core, twice: once with VREF following the
+supply up to 0.9 V, and once with VREF held at 0 V until 30 us. In the late case POR_N released at
+17.4 to 19.8 us and CAL rose at 20.5 to 23.5 us, so the reference arrived after the search had
+begun. After calibration the supply falls at 1 mV/us through the trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure over 30 samples
+     - VREF in time
+     - VREF at 30 us
+   * - Calibrated code
+     - 9 to 20
+     - 9 to 20
+   * - Falling trip, V
+     - 1.5465 to 1.5529
+     - 1.5438 to 1.5564
+   * - Mean falling trip, V
+     - 1.5498
+     - 1.5498
+   * - Standard deviation of the trip, mV
+     - 1.4
+     - 2.7
+
+Eleven samples ended on another code when the reference was late. Each of them landed on 15 or 16,
+the codes next to the middle of the range on the wrong side. The MSB is decided before 30 us, and
+with both inputs at 0 V the input pair is off, so the decision is set by the mismatch of the folding
+branch and not by the offset. When it comes out wrong, the rest of the search can only approach
+the middle of the range from that side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 20 20
+
+   * - Sample
+     - Code in time
+     - Code late
+     - Trip in time, V
+     - Trip late, V
+   * - 3
+     - 16
+     - 15
+     - 1.5502
+     - 1.5486
+   * - 5
+     - 16
+     - 15
+     - 1.5465
+     - 1.5451
+   * - 7
+     - 16
+     - 15
+     - 1.5489
+     - 1.5469
+   * - 11
+     - 14
+     - 16
+     - 1.5502
+     - 1.5529
+   * - 14
+     - 12
+     - 16
+     - 1.5506
+     - 1.5564
+   * - 15
+     - 14
+     - 16
+     - 1.5507
+     - 1.5539
+   * - 17
+     - 13
+     - 16
+     - 1.5491
+     - 1.5537
+   * - 21
+     - 16
+     - 15
+     - 1.5501
+     - 1.5486
+   * - 24
+     - 17
+     - 15
+     - 1.5493
+     - 1.5468
+   * - 26
+     - 16
+     - 15
+     - 1.5505
+     - 1.5496
+   * - 27
+     - 18
+     - 15
+     - 1.5485
+     - 1.5438
+
+Samples 24 and 27 are the ones whose code should be above 16. Sample 27 lost three codes and its
+trip moved 4.7 mV down, about 1.55 mV a code at the supply. Every trip still lies inside the 20 mV
+of ``trip_fall``, but only because no sample here needs a code far from the middle. A part that
+needs code 28 would lose 13 codes, about 20 mV, with a late reference. That is why the condition
+is in the datasheet and not left to the margin. A reference-valid input to the logic would remove
+it and is left for a later release.
+
+Run: ``make lateref`` on the commit that adds this record. Its row ``lateref_trip`` (1.53 to 1.57 V) was
+met at all 60 runs.
+
+Crossings
+---------
+
+The runs at the crossings of the specification's ranges are recorded in ``doc/crossings.rst``.
