@@ -90,14 +90,23 @@ RESET_N asserts 0.26 to 0.32 us after the supply falls through 1.55 V, the new c
 the first code (16) and reset is released 39 to 44 us after the supply passes the rising trip
 (``signoff sim signoff/eupnea.toml deepdroop`` at tt, ss_cold and ff_hot).
 
-Quiescent current window on the release filter
-----------------------------------------------
+Crossover current of the release filter
+---------------------------------------
 
 At ff, 1.98 V, 70 C with high-resistance passives (``make crossings``) the ``monitor`` testbench read
 8.94 uA. The release came late there, at 50.74 us, and the fixed window from 50 to 60 us caught the
-release filter's Schmitt trigger on its slow ramp, with an 88 uA peak and 46.8 pC in all. The window
-now opens 3 us after the first release that follows CAL_DONE. The quiescent current at that crossing
-is 4.53 uA.
+release filter's Schmitt trigger on its slow ramp. In a probe deck with each block on its own supply
+meter, not kept, the trigger's feedback device XMNC conducted for about 1 us with an 88 uA peak and
+46.8 pC in all. With a minimum length it was not the weak feedback device that its comment claimed.
+
+The fix has two parts. The monitor's quiescent window now opens 3 us after the first release that
+follows CAL_DONE, so a release is never counted as quiescent current. XMNC and XMPC in
+ew_hold_ramp are 1 um long, which limits the crossover current in both Schmitt triggers of ew_hold
+(the POR delay and the release filter). In the ``monitor`` testbench at that crossing the excess
+supply charge over the 4 us after CAL_DONE fell from 49.7 to 19.3 pC, and the quiescent current is
+4.53 uA. The release filter is now about 1.5 us long at tt instead of 1.7 us, and the ``hold``,
+``sag``, ``slowstart``, ``caldip`` and ``monitor`` rows were run again with it at tt, ss_cold and
+ff_hot (``signoff sim``), all met.
 
 Drawn core
 ----------

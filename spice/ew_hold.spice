@@ -121,10 +121,10 @@ XMSWITCH RAMP GO_N CHARGE_2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as
 
 XMPA SCHMITT_P RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum stack
 XMPB OUT_N RAMP SCHMITT_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPC SCHMITT_P OUT_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+XMPC SCHMITT_P OUT_N VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits the crossover current
 XMNA SCHMITT_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum stack
 XMNB OUT_N RAMP SCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNC SCHMITT_N OUT_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
+XMNC SCHMITT_N OUT_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits the crossover current
 .ends ew_hold_ramp
 
 .subckt ew_hold_wires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N
