@@ -56,8 +56,8 @@ Running them
 the cells, testbenches and rows are those that CI runs. Each testbench is run with
 ``signoff sim bench/crossings.toml BENCH --corner`` and the six crossings, and its log goes to
 ``build/crossings/BENCH.log``. The target fails when any run misses a row or stops. The file lives
-outside ``signoff/`` because CI runs every configuration there. ``signoff sim`` simulates the
-schematic, so these figures do not include the extracted core. Rows that the specification states
+outside ``signoff/`` because CI runs every configuration there. ``signoff sim`` simulates ew_core
+extracted from its layout, as CI does, and the other blocks from their schematics. Rows that the specification states
 at the typical corner alone (quiescent current and ``function_tt``) are judged too, and we read
 them as information.
 

@@ -171,9 +171,9 @@ name the rows that will cover them and stay listed in ``signoff/pending`` until 
    * - P3
      - The monitor testbench read 8.9 uA at ff, 1.98 V, 70 C with high-resistance passives.
      - Minor
-     - The release came late at that crossing and the current window caught the release filter's
-       Schmitt trigger on its slow ramp. The window now opens 3 us after the first release. The
-       quiescent current there is 4.5 uA.
+     - The release came late at that crossing and the current window caught the crossover current
+       of the release filter's Schmitt trigger. The window now opens 3 us after the first release,
+       and the trigger's feedback devices are 1 um long. The quiescent current there is 4.5 uA.
      - ``make crossings``, ``doc/crossings.rst``
    * - P4
      - The untrimmed offset was read at code 10000, one step from zero correction.

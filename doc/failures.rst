@@ -88,7 +88,7 @@ fell, after the logic in d_cosim had already advanced. The Icarus shim printed "
 the run is void. The testbench now uses a 2 ns maximum step, and all three corners run to the end.
 RESET_N asserts 0.26 to 0.32 us after the supply falls through 1.55 V, the new calibration lands on
 the first code (16) and reset is released 39 to 44 us after the supply passes the rising trip
-(``signoff sim signoff/eupnea.toml deepdroop`` at tt, ss_cold and ff_hot).
+(``signoff sim signoff/eupnea.toml deepdroop`` at tt, ss_cold and ff_hot, with ew_core extracted).
 
 Crossover current of the release filter
 ---------------------------------------
@@ -102,9 +102,9 @@ meter, not kept, the trigger's feedback device XMNC conducted for about 1 us wit
 The fix has two parts. The monitor's quiescent window now opens 3 us after the first release that
 follows CAL_DONE, so a release is never counted as quiescent current. XMNC and XMPC in
 ew_hold_ramp are 1 um long, which limits the crossover current in both Schmitt triggers of ew_hold
-(the POR delay and the release filter). In the ``monitor`` testbench at that crossing the excess
-supply charge over the 4 us after CAL_DONE fell from 49.7 to 19.3 pC, and the quiescent current is
-4.53 uA. The release filter is now about 1.5 us long at tt instead of 1.7 us, and the ``hold``,
+(the POR delay and the release filter). In the ``monitor`` testbench at that crossing, with ew_core
+extracted, the excess supply charge over the 4 us after CAL_DONE fell from 49.7 to 19.3 pC, and the
+quiescent current is 4.53 uA. The release filter is now about 1.5 us long at tt instead of 1.7 us, and the ``hold``,
 ``sag``, ``slowstart``, ``caldip`` and ``monitor`` rows were run again with it at tt, ss_cold and
 ff_hot (``signoff sim``), all met.
 
@@ -120,8 +120,8 @@ last two are the cost of the drawn core.
   a spacing or enclosure in the drawing script, fixed there.
 - The trim range at the input came out about 3% wider extracted than on the schematic, with the
   input pair drawn in fingers. That is on the safe side of ``comparator_range``.
-- The comparator decides more slowly extracted than on the schematic (1.26 us against 0.90 us at
-  ss_cold), from the wiring capacitance that the drawn core adds. The 2.5 us limit of
+- The comparator decides more slowly extracted than on the schematic (1.27 us against 0.90 us at
+  ss_cold, the extracted figure from the CI run of commit 2de5b08), from the wiring capacitance that the drawn core adds. The 2.5 us limit of
   ``comparator_decide`` still holds.
 
 Calibrated trip 2 mV low
@@ -139,8 +139,16 @@ which centres the residual. ``signoff sim signoff/eupnea.toml monitor --corner t
 gave 1.5498, 1.5496 and 1.5485 V, and the first five mismatch samples at ss_cold 1.5482 to 1.5496 V
 with a mean of 1.5489 V, still 1.1 mV low from the lag.
 
-Attempt 2 is the fix. A whole unit moves across when CAL drops, which lifts the static trip by one
-step and centres the trip on the 1 mV/us fall. The same monitor runs gave 1.5502, 1.5500 and 1.5505
+Attempt 2 moved a whole unit across when CAL drops, which lifts the static trip by one step. The same monitor runs gave 1.5502, 1.5500 and 1.5505
 V, and the first eight mismatch samples 1.5486 to 1.5515 V with a mean of 1.5500 V
 (``signoff sim signoff/eupnea.toml mismatch --corner ss_cold --samples 8``). The row
 ``mismatch_trip_centre`` holds the mean over the 30 samples within 1 mV of 1.55 V.
+
+Attempt 3 is the fix that stands. The static residual after the search lies between zero and one
+whole step low, half a step on average, and the lag on the 1 mV/us fall is close to one step, so the
+centre needs one and a half units, not one. The runs that compared one and one and a half units on
+the same samples were not kept. One and a half units now move across when CAL drops. Two units in
+series make the half unit, and both are drawn beside the offset unit in the DAC array. The CI run
+of commit 2de5b08 (ew_core extracted) gave 1.5505, 1.5503 and 1.5508 V at tt, ss_cold and ff_hot,
+and over the 30 mismatch samples 1.5465 to 1.5529 V with a mean of 1.5498 V, so ``mismatch_trip_centre`` is met. With the schematic core, 8 samples gave a mean of
+1.5496 V (``signoff sim signoff/eupnea.toml mismatch --corner ss_cold --samples 8 --schematic``).

@@ -14,7 +14,7 @@ from a high supply, because it only sees the supply. The datasheet therefore req
 starts with the supply meets this.
 
 ``make lateref`` shows what happens when that condition is broken. It runs ``bench/lateref.sp`` on
-the 30 mismatch samples at ss_cold, with the schematic core, twice: once with VREF following the
+the 30 mismatch samples at ss_cold, with ew_core extracted from its layout, twice: once with VREF following the
 supply up to 0.9 V, and once with VREF held at 0 V until 30 us. In the late case POR_N released at
 17.4 to 19.8 us and CAL rose at 20.5 to 23.5 us, so the reference arrived after the search had
 begun. After calibration the supply falls at 1 mV/us through the trip.

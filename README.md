@@ -30,54 +30,93 @@ from VDD.
 
 ## Results
 
-The table below is from the CI run of commit 023b372 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores). `make test` took 662 s and `signoff run` ended SIGNOFF OPEN, with 31 of 37 items
-passed. The six rows that are not measured belong to parts not built yet (the Verilog-A model, the
-logic testbench and the logic flow), and they are listed in `signoff/pending` with the rest of the
-open work. Every figure is from the schematic, with estimated wire loads and no layout. The rows
-are copied from `spec/table.md` of that run, without its Least and Greatest columns.
+The table below is from the CI run of commit 2de5b08 (`.ci/run` on a clean clone with an empty
+HOME and nothing beside it, 8 cores). `make test` took 856 s. `signoff run` ended SIGNOFF PASS on
+`signoff/ew_core.toml` and SIGNOFF OPEN on `signoff/eupnea.toml`, with 37 of 43 rows met and the
+planted circuit fault caught. The six rows that are not measured belong to parts not built yet (the
+Verilog-A model, the logic testbench and the logic flow), and they are listed in `signoff/pending`
+with the rest of the open work. The rows are copied from `spec/table.md` of that run, without its
+Least and Greatest columns.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Falling trip after calibration | at least 1.53, at most 1.57 | 1.548 | V | ss_cold | met on the schematic |
-| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5452 | V | ss_cold sample 20 | met on the schematic |
-| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.033833 | V | ss_cold | met on the schematic |
-| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.001463 |  | ff_hot | met on the schematic |
-| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | -0.21812 | us | ss_cold | met on the schematic |
-| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | met on the schematic |
-| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | met on the schematic |
-| Quiescent supply current after calibration | at most 20 | 4.4908 | uA | tt | met on the schematic |
-| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.548 | V | ss_cold | met on the schematic (stretch) |
-| Quiescent supply current, stretch | at most 8 | 4.4908 | uA | tt | met on the schematic (stretch) |
-| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5481 | V | tt | met on the schematic |
-| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | met on the schematic |
-| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.2151 | V | ss_cold ramp_us=10 | met on the schematic |
-| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | met |
-| Model falling trip against the transistors at the same corner | at most 5 |  | mV |  | not measured |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  | violations |  | not measured |
-| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.048447 | mV | ss_cold | met on the schematic |
-| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0013826 |  | ff_hot | met on the schematic |
-| Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | met on the schematic |
-| Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | met on the schematic |
-| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 8 | met on the schematic |
-| Calibrated code at least one step from either end of the range (R5) | at least 1 | 9 | LSB | ss_cold sample 16 | met on the schematic |
-| CMP changes once over the static sweep of every mismatch sample, so the trim bits weigh in order | at most 1 | 1 |  | ss_cold sample 1 | met on the schematic |
-| CMP changes once over the static sweep, so the trim bits weigh in order (R4) | at most 1 | 1 |  | tt | met on the schematic |
-| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.0276 | us | ss_cold | met on the schematic |
-| Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 12.7 | mV | ss_cold | met on the schematic |
-| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 0.93857 | us | ss_cold vdd=1.3 | met on the schematic |
-| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.397 | V | ss_cold | met on the schematic |
-| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3729 | V | ss_cold | met on the schematic |
-| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | met on the schematic |
-| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.001463 |  | ff_hot | met on the schematic |
-| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | met on the schematic |
-| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | met on the schematic |
-| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.00076104 |  | ff_hot | met on the schematic |
-| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 1.6357e-05 |  | ff_hot | met on the schematic |
+ew_core, the preamplifier with its trim DAC, is the only drawn block. Every testbench that contains
+it simulated the netlist that Magic extracted from its layout, and the other blocks from their
+schematics, which is what the Netlist column says. The Status column is signoff's own, and it says
+"on the schematic" for every row of this configuration because those other blocks are schematics.
+
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5508 | V | ff_hot | ew_core extracted | met on the schematic |
+| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5465 | V | ss_cold sample 5 | ew_core extracted | met on the schematic |
+| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034149 | V | ss_cold | ew_core extracted | met on the schematic |
+| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.0014595 |  | ff_hot | ew_core extracted | met on the schematic |
+| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | -0.097735 | us | ss_cold | ew_core extracted | met on the schematic |
+| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | ew_core extracted | met on the schematic |
+| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
+| Quiescent supply current after calibration | at most 20 | 4.5029 | uA | tt | ew_core extracted | met on the schematic |
+| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5508 | V | ff_hot | ew_core extracted | met on the schematic (stretch) |
+| Quiescent supply current, stretch | at most 8 | 4.5029 | uA | tt | ew_core extracted | met on the schematic (stretch) |
+| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5505 | V | tt | ew_core extracted | met on the schematic |
+| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | ew_core extracted | met on the schematic |
+| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.2106 | V | ss_cold ramp_us=10 | schematic | met on the schematic |
+| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | schematic | met |
+| Model falling trip against the transistors at the same corner | at most 5 |  | mV |  | none yet | not measured |
+| Failed checks of the self-checking logic bench | at most 0 |  |  |  | none yet | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  | none yet | not measured |
+| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  | none yet | not measured |
+| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  | none yet | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  | violations |  | none yet | not measured |
+| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | 0.029281 | mV | ss_cold | ew_core extracted | met on the schematic |
+| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0013386 |  | ff_hot | ew_core extracted | met on the schematic |
+| Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | schematic | met on the schematic |
+| Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | schematic | met on the schematic |
+| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 4 | ew_core extracted | met on the schematic |
+| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.5498 | V | ss_cold, mean of 30 samples | ew_core extracted | met on the schematic |
+| Calibrated code at least one step from either end of the range (R5) | at least 1 | 9 | LSB | ss_cold sample 4 | ew_core extracted | met on the schematic |
+| CMP changes once over the static sweep of every mismatch sample, so the trim bits weigh in order | at most 1 | 1 |  | ss_cold sample 1 | ew_core extracted | met on the schematic |
+| CMP changes once over the static sweep, so the trim bits weigh in order (R4) | at most 1 | 1 |  | tt | ew_core extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2653 | us | ss_cold | ew_core extracted | met on the schematic |
+| Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 13.078 | mV | ss_cold | ew_core extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.3756 | us | ss_cold vdd=1.3 | ew_core extracted | met on the schematic |
+| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3968 | V | ss_cold | schematic | met on the schematic |
+| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3728 | V | ss_cold | schematic | met on the schematic |
+| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
+| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.0015083 |  | ff_hot | ew_core extracted | met on the schematic |
+| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
+| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
+| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.00057772 |  | ff_hot | ew_core extracted | met on the schematic |
+| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 1.6355e-05 |  | ff_hot | ew_core extracted | met on the schematic |
+| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 1.853 | us | ss_cold | schematic | met on the schematic |
+| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.31552 | us | tt | ew_core extracted | met on the schematic |
+| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0014531 |  | ff_hot | ew_core extracted | met on the schematic |
+| Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
+| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.917 | mV | ss_cold | ew_core extracted | met on the schematic |
+
+The 30 mismatch samples of that run trimmed to codes 9 to 20. Their input offset at zero correction
+(code 01111, `offset_before_mv`) had a mean of -1.19 mV and a standard deviation of 2.63 mV, and
+after trim -0.14 mV and 0.81 mV. With the schematic core the same 30 seeds gave -0.84 mV and
+2.32 mV before trim and 0.13 mV and 0.76 mV after it (`signoff sim signoff/eupnea.toml mismatch
+--corner ss_cold --samples 30 --schematic`), so the drawn core keeps its mismatch. The seeds draw
+different values for the two netlists, so the samples do not match one to one.
+
+The drawn core alone (`signoff/ew_core.toml`) is clean in both DRC decks and matches its schematic
+in LVS. Half its trim range at the input is 13.2 mV at ss_cold against a limit of 9 mV, and its
+layout fault (the input pair's lower drain straps exchanged) is caught by LVS.
+
+Runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at six
+crossings of process, supply, temperature and passives) and `doc/records.rst` (a reference that
+arrives after the search has begun).
+
+## Drawn core
+
+![ew_core layout](doc/ew_core_layout.png)
+
+`layout/ew_core.py` draws ew_core, 60.5 by 52.8 um, on the kit's layers with klayout.db. The input
+pair is a common centroid, ABBA over BAAB with dummies at both ends, and the PMOS folding sources
+are interdigitated in one n-well row. All 64 W=1 L=4 NMOS units of the core (tail, cascode mirror,
+DAC diodes, trim bits and offset units) share one array with a ring of dummies. The DAC diodes hold
+its centre, bits 4 and 3 sit at equal distances on both sides of them, and the mirror halves
+alternate, so each group's centroid is the array's. The devices are joined by straight segments
+listed net by net, and the ports are labelled on metal at the edge. `layout/render.py` made the picture from the GDS.
 
 ## Running it
 
@@ -86,6 +125,10 @@ are copied from `spec/table.md` of that run, without its Least and Greatest colu
 | `make` | Compiles the logic and its testbench wrappers for d_cosim into `build/` |
 | `make sim` | Runs the monitor testbench at the typical corner and prints its figures |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | Draws ew_core into `build/gds/ew_core.gds` (also part of `make`) |
+| `make layout-png` | Renders the drawn core into `doc/ew_core_layout.png` |
+| `make crossings` | Runs the shortest testbench of each block at the crossings of `bench/crossings.toml`, outside CI |
+| `make lateref` | Runs the late-reference record of `bench/lateref.toml`, outside CI |
 
 `.ci/run` installs make, Python and pip from the distribution where they are missing and the Python
 packages, checks that every tool is present, and calls `make test`.
@@ -93,7 +136,8 @@ packages, checks that every tool is present, and calls `make test`.
 ## Tools
 
 The project needs ngspice 45 with d_cosim and the Icarus bridge (`ivlng`), Icarus Verilog, Python 3
-with NumPy and pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command
+with NumPy, pytest and the klayout module, Magic, netgen and KLayout for the drawn core's checks,
+the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command
 installed on the build machine. `signoff` judges the figures that the testbenches print against the
 locked limits in `signoff/eupnea.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -107,5 +151,6 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `bench/` | ngspice testbenches, and in `bench/cosim/` the d_cosim wrappers of the logic |
 | `eupnea/` | Python measurements that the testbenches call after each run |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | The configuration, the locked limits and the list of open items |
-| `doc/` | The design review table and the design failures |
+| `signoff/` | The configurations of the monitor and of the drawn core, the locked limits and the list of open items |
+| `layout/` | The drawing script of ew_core, its kit layer helpers and the renderer of its picture |
+| `doc/` | The design review tables, the design failures, the crossings and the records |
