@@ -91,12 +91,18 @@ schematics, which is what the Netlist column says. The Status column is signoff'
 | Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
 | First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.917 | mV | ss_cold | ew_core extracted | met on the schematic |
 
-The 30 mismatch samples of that run trimmed to codes 9 to 20. Their input offset at zero correction
-(code 01111, `offset_before_mv`) had a mean of -1.19 mV and a standard deviation of 2.63 mV, and
-after trim -0.14 mV and 0.81 mV. With the schematic core the same 30 seeds gave -0.84 mV and
-2.32 mV before trim and 0.13 mV and 0.76 mV after it (`signoff sim signoff/eupnea.toml mismatch
---corner ss_cold --samples 30 --schematic`), so the drawn core keeps its mismatch. The seeds draw
-different values for the two netlists, so the samples do not match one to one.
+The 30 mismatch samples of that run trimmed to codes 9 to 20. Their input-referred offset is read
+from a slow fall at three codes: 01111, which adds no correction, 10000, the code that the logic
+resets to, and the calibrated code. The same 30 seeds with the schematic core (`signoff sim
+signoff/eupnea.toml mismatch --corner ss_cold --samples 30 --schematic` on the same commit) give a
+spread close to the extracted one, so the drawn core keeps its mismatch. The seeds draw different values for the two
+netlists, so the samples do not match one to one.
+
+| Input offset, mV | Extracted: mean | Extracted: standard deviation | Extracted: range | Schematic: mean | Schematic: standard deviation |
+|---|---|---|---|---|---|
+| At 01111, no correction (`offset_before_mv`) | -1.19 | 2.63 | -4.74 to 5.74 | -0.84 | 2.32 |
+| At 10000 (`offset_reset_code_mv`) | -0.39 | 2.72 | -3.83 to 6.72 | -0.10 | 2.21 |
+| After trim (`offset_after_mv`) | -0.14 | 0.81 | -2.06 to 1.65 | 0.13 | 0.76 |
 
 The drawn core alone (`signoff/ew_core.toml`) is clean in both DRC decks and matches its schematic
 in LVS. Half its trim range at the input is 13.2 mV at ss_cold against a limit of 9 mV, and its
