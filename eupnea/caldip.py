@@ -1,14 +1,12 @@
 """Figures of the dip testbench (bench/caldip.sp): a supply dip to 1.1 V during the search."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import cal
 from .measure import crossings, ratio_crossing, window_max
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import post_main
 
 # the sweep begins 110 us into bench/caldip.sp (ew_cal_sweep_dip.vvp)
 SWEEP_START = 110e-6
@@ -26,17 +24,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/caldip.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "caldip.dat")
-    try:
-        figures = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"caldip: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post_main("caldip", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Figures of the deep droop testbench (bench/deepdroop.sp): a droop to 0.5 V after calibration."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from .measure import code_at, logic_edges, ratio_crossing, value_at
 from .monitor import calibration, trim_bits
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # schedule of bench/deepdroop.sp, in seconds
 DROOP_START = 60e-6
@@ -66,20 +64,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/deepdroop.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "deepdroop.dat")
-    try:
-        figures, problems = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"deepdroop: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    # A figure that the run cannot give is left out, so its row fails as missing, and the reason is told.
-    for problem in problems:
-        print(f"deepdroop: {problem}", file=sys.stderr)
-    return 0
+    return post_main("deepdroop", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

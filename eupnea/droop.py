@@ -1,13 +1,11 @@
 """Figures of the bias droop testbench (bench/droop.sp): restart of ew_bias after each droop."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from .measure import crossings, value_at
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # droops of bench/droop.sp, by name and start, 70 us apart
 DROOPS = ("slow_200", "slow_500", "slow_800", "slow_1000", "fast_200", "fast_500", "fast_800", "brief_200",
@@ -63,21 +61,14 @@ def measure(waves):
     return figures, failed
 
 
+def report(waves):
+    figures, failed = measure(waves)
+    reasons = [f"after droop {name} the bias is not back in its band when the next droop begins" for name in failed]
+    return figures, reasons
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/droop.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "droop.dat")
-    try:
-        figures, failed = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"droop: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    # The worst figure is left out when a droop never restarts, so its row fails as missing.
-    for name in failed:
-        print(f"droop: the bias is not back in its band before the droop after {name}", file=sys.stderr)
-    return 0
+    return post_main("droop", __doc__, SIGNALS, report, argv)
 
 
 if __name__ == "__main__":

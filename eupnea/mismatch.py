@@ -1,13 +1,11 @@
 """Figures of the mismatch testbench (bench/mismatch.sp), one sample a run."""
 
-import argparse
-import os
 import sys
 
 from .measure import code_at, logic_edges, value_at
 from .monitor import calibration, trim_bits
 from .sweep import static_code, static_sweep, transitions
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
 TRIMMED_FALL = (60e-6, 120e-6)
@@ -63,17 +61,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/mismatch.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mismatch.dat")
-    try:
-        figures = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post_main("mismatch", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

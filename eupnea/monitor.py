@@ -1,13 +1,11 @@
 """Figures of the monitor testbench (bench/monitor.sp)."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from .measure import code_at, crossings, logic_edges, ratio_crossing, value_at, window_max, window_mean
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # schedule of bench/monitor.sp, in seconds
 IQ_WINDOW = (50e-6, 60e-6)
@@ -98,20 +96,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/monitor.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "monitor.dat")
-    try:
-        figures, problems = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"monitor: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    # A figure that the run cannot give is left out, so its row fails as missing, and the reason is told.
-    for problem in problems:
-        print(f"monitor: {problem}", file=sys.stderr)
-    return 0
+    return post_main("monitor", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

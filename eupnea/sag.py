@@ -1,7 +1,5 @@
 """Figures of the sag testbench (bench/sag.sp): slow power-up and a sag, with no reference below 1.2 V."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -9,7 +7,7 @@ import numpy as np
 from . import cal
 from .measure import code_at, crossings, ratio_crossing
 from .monitor import trim_bits
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # the sweep begins 580 us into bench/sag.sp (ew_cal_sweep_sag.vvp)
 SWEEP_START = 580e-6
@@ -36,17 +34,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/sag.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sag.dat")
-    try:
-        figures = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"sag: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post_main("sag", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Figures of the slow start testbench (bench/slowstart.sp)."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from .measure import logic_edges, ratio_crossing, value_at, window_max
 from .monitor import calibration
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # schedule of bench/slowstart.sp, in seconds
 FIRST_RISE = (60e-6, 120e-6)
@@ -44,17 +42,7 @@ def measure(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/slowstart.dat)")
-    args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "slowstart.dat")
-    try:
-        figures = measure(read_wrdata(path, SIGNALS))
-    except MeasureError as error:
-        print(f"slowstart: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post_main("slowstart", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

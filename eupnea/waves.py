@@ -1,6 +1,9 @@
 """Reading ngspice wrdata files."""
 
+import argparse
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -41,10 +44,30 @@ def read_wrdata(path, required=()):
 
 def print_figures(figures, out=None):
     """Print figures as 'name = value' lines, the form that signoff reads."""
-    import sys
-
     out = out or sys.stdout
     for name, value in figures.items():
         if value is None or (isinstance(value, float) and not math.isfinite(value)):
             continue
         out.write(f"{name} = {value:.6g}\n")
+
+
+def post_main(bench, description, signals, measure, argv=None):
+    """Command line of a testbench's post script: measure $SIGNOFF_DIR/BENCH.dat, or a named file.
+
+    measure returns the figures, or the figures and the reasons for those that it could not give.
+    A figure left out fails its row as missing, and its reason goes to stderr.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default: $SIGNOFF_DIR/{bench}.dat)")
+    args = parser.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    try:
+        result = measure(read_wrdata(path, signals))
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    figures, problems = result if isinstance(result, tuple) else (result, [])
+    print_figures(figures)
+    for problem in problems:
+        print(f"{bench}: {problem}", file=sys.stderr)
+    return 0
