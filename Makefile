@@ -14,7 +14,7 @@ IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_m
 # Python packages that the measurements, the layout script and their tests import
 PACKAGES := "pytest>=7" "numpy>=1.24" "klayout>=0.28"
 
-all: $(IMAGES) build/gds/ew_core.gds
+all: $(IMAGES) build/gds/ew_core.gds build/ew_monitor.osdi
 
 build:
 	mkdir -p build
@@ -36,6 +36,10 @@ build/ew_cal_sweep_dip.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 
 build/ew_cal_sweep_sag.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=580000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+
+# Verilog-A model of the analog part
+build/ew_monitor.osdi: model/ew_monitor.va | build
+	openvaf $< -o $@
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -87,6 +91,29 @@ layout-png: doc/ew_core_layout.png
 
 doc/ew_core_layout.png: build/gds/ew_core.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
+
+# Stock OpenROAD flow on the logic; signoff runs the same script as its flow bench
+.PHONY: flow
+flow:
+	flow/run_flow.sh
+
+# Trip drift from 0 to 70 C and comparator noise at tt, run outside CI
+.PHONY: tempdrift noise
+tempdrift: all
+	signoff sim bench/records.toml tempdrift --corner tt --out build/records_tempdrift
+
+noise: all
+	signoff sim bench/records.toml polynoise --corner tt --out build/records_polynoise
+	signoff sim bench/records.toml noise --corner tt --out build/records_noise
+
+# Records on the model at ss_cold: 1,000 offsets drawn with the spread of the untrimmed input offset
+# over the 30 extracted mismatch samples of the CI run of 3a81a56 (sd 2.63 mV), and the trip over
+# supply fall rates from 0.01 to 1 V/us
+.PHONY: model-records
+model-records: all deps
+	signoff sim signoff/eupnea.toml model --corner ss_cold --out build/records/model_ss_cold
+	$(PYTHON) -m eupnea.records build/records/model_ss_cold/spec/model/ss_cold/model_card.spice \
+		--offset-sd-mv 2.63 --samples 1000 --jobs 4 --out build/records/model
 
 # Late reference on the mismatch samples at ss_cold, run outside CI
 .PHONY: lateref

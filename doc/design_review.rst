@@ -101,16 +101,15 @@ Second review
      - Serious
      - The static sweep must show CMP changing exactly once, which a reversed or misweighted trim
        cannot, and every mismatch sample's code is checked against its own sweep.
-     - rows ``cal_sweep_monotonic``, ``mismatch_sweep_monotonic`` and ``mismatch_code``. Runs with
-       known offsets near both ends of the range are not built yet and are listed as pending.
+     - rows ``cal_sweep_monotonic``, ``mismatch_sweep_monotonic`` and ``mismatch_code``, and the
+       ``logic`` testbench, whose known offsets put the model's code at 0, 1, 2, 29, 30 and 31
 
 Third review and runs of the first circuit
 ------------------------------------------
 
 The plan gained its drawn core, model, logic testbench and flow, and was read again against the
 built netlists. Runs of the first circuit at conditions that CI does not cover added the findings
-P1 to P6. C1 to C3 belong to the model and the logic testbench, which are not built yet, so they
-name the rows that will cover them and stay listed in ``signoff/pending`` until then.
+P1 to P6.
 
 .. list-table::
    :header-rows: 1
@@ -127,19 +126,20 @@ name the rows that will cover them and stay listed in ``signoff/pending`` until 
      - Serious
      - Own rows hold the model's falling trip to 1.53 to 1.57 V and its hysteresis to 20 to 40 mV at
        every corner, and the model-moving fault is aimed at them.
-     - ``model`` bench (not built yet, pending under ``model`` and ``fault_circuit_model``)
+     - ``model`` testbench, rows ``model_trip_fall`` and ``model_hysteresis``, fault
+       ``divider_fall_tap_high``
    * - C2
      - A search that never tries its LSB ends within 1 LSB of every expected code, so rows with a
        1 LSB limit pass it.
      - Serious
      - Each known offset sits in the middle of a code step, and the logic testbench requires the
        exact code and the exact cycle count.
-     - ``logic_bench`` (not built yet, pending) and the logic fault
+     - ``logic`` testbench, row ``logic_bench``, fault ``cal_keeps_low_bit``
    * - C3
      - With the trim's sign reversed in the model, the search keeps every bit and ends at 11111.
      - Serious
      - offset = os0 + (2c - 31) step with a positive step, taken from the core's static offsets.
-     - the model's CMP changes over its 32 codes (not built yet, pending under ``model``)
+     - ``model`` testbench, rows ``model_sweep_monotonic`` and ``model_sweep_sign``
    * - C4
      - A layout fault that swaps gates and drains of the input pair together keeps a consistent pair,
        which LVS matches.

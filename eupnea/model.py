@@ -1,0 +1,253 @@
+"""The model testbench: block simulations give the Verilog-A model's parameters, then the model and the transistors run the slow fall."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from . import monitor
+from .run import ROOT
+from .waves import MeasureError, print_figures, read_wrdata
+
+IMAGE = "ew_cal_cosim.vvp"
+BIG_OVERDRIVE = 5e-3
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SWEEP_LINE = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s*$")
+
+# the transistors run bench/monitor.sp up to the end of its slow fall
+FALL_STOP = "185u"
+
+
+def parse_figures(text):
+    """'name = number' lines of an ngspice log, as a dict of floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def require(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def fit_comparator(small, t_small, big, t_big):
+    """tau and v_speed that give decision time t_small at overdrive small and t_big at overdrive big.
+
+    With v_lin far below both overdrives the lag runs from one rail towards the other, and reaches
+    half the supply after ln 2 tau / (1 + overdrive / v_speed). A comparator that is no faster with
+    the larger overdrive gets no speed-up (v_speed of 1 kV), and one whose time falls faster than
+    1 / overdrive gets the smallest v_speed that we allow, a hundredth of the small overdrive.
+    """
+    if not 0 < small < big or t_small <= 0 or t_big <= 0:
+        raise MeasureError("decision times or overdrives out of order")
+    ratio = t_small / t_big
+    if ratio <= 1.0:
+        v_speed = 1e3
+    else:
+        v_speed = max((big - ratio * small) / (ratio - 1.0), 0.01 * small)
+    tau = t_small * (1.0 + small / v_speed) / math.log(2.0)
+    return tau, v_speed
+
+
+def parameters(blocks):
+    """Model parameters from the block figures, keyed by deck.
+
+    os0 is the offset at zero correction, halfway between codes 15 and 16, and step is half a code
+    step, (offset at 31 - offset at 0)/62, which is positive because a rising code drives CMP low.
+    The comparator's DC transfer is a step far narrower than a code step, so v_lin is 1 % of the
+    step and only keeps the model smooth. It decides faster with a larger overdrive, and the
+    decision times after a one-code step and after a 5 mV step set tau and v_speed (fit_comparator).
+
+    The trim DAC moves one and a half units of offset current from FTAP to FREF when CAL drops, so the
+    offset during the search is not the one that bench/comparator.sp finds through the tap. Only the
+    static code shows it (CMP high at that code, low one code above), and os_cal puts the search's
+    zero in the middle of that code step.
+    """
+    ratio_fall, ratio_rise, i_div = require(blocks["divider"], ["ratio_fall", "ratio_rise", "i_div"], "divider.sp")
+    offset16, msb_step, half_range, code_static, t_decide, iq_core, iq_stage2 = require(
+        blocks["comparator"],
+        ["offset_mv", "msb_step_mv", "range_mv", "code_static", "t_decide_us", "iq_core", "iq_stage2"],
+        "comparator.sp")
+    vpor_rise, vpor_fall = require(blocks["hold"], ["vpor_rise", "vpor_fall"], "hold.sp")
+    assert_ns, release_us, i_hold, i_bias = require(
+        blocks["release"], ["assert_ns", "release_us", "i_hold", "i_bias"], "model_hold.sp")
+
+    step = half_range / 31.0 * 1e-3
+    os0 = (offset16 - 0.5 * msb_step) * 1e-3
+    if not 0 <= code_static <= 31:
+        raise MeasureError(f"comparator.sp found no static code ({code_static:g})")
+    if step <= 0:
+        raise MeasureError(f"the trim range is {2 * half_range:.3g} mV, so the code does not lower CMP")
+    if t_decide <= 0 or release_us <= 0 or assert_ns <= 0:
+        raise MeasureError("a delay is not positive")
+    if vpor_rise <= vpor_fall:
+        raise MeasureError(f"POR_N rises at {vpor_rise:.4g} V, not above its fall at {vpor_fall:.4g} V")
+    t_fall_big, t_rise_big = require(blocks["decide"], ["t_fall_big_us", "t_rise_big_us"], "model_decide.sp")
+    tau, v_speed = fit_comparator(2.0 * step, t_decide * 1e-6, BIG_OVERDRIVE, max(t_fall_big, t_rise_big) * 1e-6)
+    return {
+        "ratio_fall": ratio_fall,
+        "ratio_rise": ratio_rise,
+        "os0": os0,
+        "step": step,
+        "os_cal": -(os0 + (2.0 * code_static - 30.0) * step),
+        "v_lin": 0.01 * step,
+        "tau": tau,
+        "v_speed": v_speed,
+        "vpor_fall": vpor_fall,
+        "vpor_rise": vpor_rise,
+        "tau_assert": assert_ns * 1e-9 / math.log(2.0),
+        "t_release": release_us * 1e-6,
+        "iq": (i_div + iq_core + iq_stage2 + i_hold + i_bias) * 1e-6,
+    }
+
+
+def model_card(params, vdd):
+    values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return f"* model parameters from the block simulations\n.param vdd={vdd}\n.model ew_monitor_card ew_monitor {values}\n"
+
+
+def sweep_levels(text):
+    """CMP over the 32 codes of bench/model_sweep.sp, True where high."""
+    levels = {}
+    for line in text.splitlines():
+        match = SWEEP_LINE.match(line.strip())
+        if match:
+            levels[int(match.group(1))] = float(match.group(2)) > 0.5
+    if sorted(levels) != list(range(32)):
+        raise MeasureError(f"the model's sweep printed {len(levels)} of 32 codes")
+    return [levels[code] for code in range(32)]
+
+
+def sweep_changes(levels):
+    """(changes, low-to-high changes) of CMP over the codes."""
+    pairs = list(zip(levels, levels[1:]))
+    return sum(1 for a, b in pairs if a != b), sum(1 for a, b in pairs if b and not a)
+
+
+class Folder:
+    """The run folder, where each deck is written with the corner's header and netlist."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        self.header = os.environ.get("SIGNOFF_HEADER", str(self.path / "header.spice"))
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", str(self.path / "cells.spice"))
+        image = ROOT / "build" / IMAGE
+        if not image.exists():
+            raise MeasureError(f"{image} is missing: run make first")
+        link = self.path / IMAGE
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(image)
+
+    def write(self, deck, name, cells=True, replace=()):
+        lines = (ROOT / "bench" / deck).read_text().splitlines()
+        body = "\n".join(lines[1:])
+        body = body.replace(".include spice/", f".include {ROOT}/spice/")
+        body = body.replace(f"$ROOT/build/{IMAGE}", IMAGE)
+        for old, new in replace:
+            if old not in body:
+                raise MeasureError(f"bench/{deck} has no '{old}' to replace")
+            body = body.replace(old, new)
+        includes = f".include {self.header}\n.include {self.netlist}\n" if cells else ""
+        (self.path / name).write_text(f"{lines[0]}\n{includes}{body}\n")
+        return name
+
+    def start(self, name):
+        log = open(self.path / (pathlib.Path(name).stem + ".log"), "w")
+        return subprocess.Popen(["ngspice", "-b", name], cwd=self.path, stdout=log, stderr=subprocess.STDOUT), log
+
+    def finish(self, started):
+        process, log = started
+        code = process.wait()
+        log.close()
+        text = pathlib.Path(log.name).read_text()
+        errors = re.findall(r"(?mi)^(?:error|.*fatal).*$", text)
+        if code != 0 or errors:
+            raise MeasureError(f"ngspice failed on {log.name} ({errors[0] if errors else 'exit ' + str(code)})")
+        return text
+
+    def run(self, name):
+        return self.finish(self.start(name))
+
+
+def measure(folder, vdd):
+    fall = folder.start(folder.write("monitor.sp", "transistor_fall.sp",
+                                     replace=[("tran 5n 345u", f"tran 5n {FALL_STOP}"),
+                                              ("monitor.dat", "transistor_fall.dat")]))
+    blocks = {}
+    try:
+        blocks["divider"] = parse_figures(folder.run(folder.write("divider.sp", "divider.sp")))
+        blocks["comparator"] = parse_figures(folder.run(folder.write("comparator.sp", "comparator.sp")))
+        (threshold,) = require(blocks["comparator"], ["offset_mv"], "comparator.sp")
+        blocks["decide"] = parse_figures(folder.run(folder.write(
+            "model_decide.sp", "model_decide.sp",
+            replace=[(".param threshold=0.9 overdrive=5m",
+                      f".param threshold={0.9 + threshold * 1e-3:.9g} overdrive={BIG_OVERDRIVE:g}")])))
+        blocks["hold"] = parse_figures(folder.run(folder.write("hold.sp", "hold.sp")))
+        blocks["release"] = parse_figures(folder.run(folder.write("model_hold.sp", "model_hold.sp")))
+        params = parameters(blocks)
+
+        (folder.path / "model_card.spice").write_text(model_card(params, vdd))
+        folder.run(folder.write("model.sp", "model.sp", cells=False))
+        levels = sweep_levels(folder.run(folder.write("model_sweep.sp", "model_sweep.sp", cells=False)))
+        folder.finish(fall)
+    finally:
+        if fall[0].poll() is None:
+            fall[0].kill()
+            fall[0].wait()
+
+    model_figures, problems = monitor.measure(read_wrdata(folder.path / "model.dat", monitor.SIGNALS))
+    transistor_figures, _ = monitor.measure(read_wrdata(folder.path / "transistor_fall.dat", monitor.SIGNALS))
+    if "vtrip_fall" not in transistor_figures:
+        raise MeasureError(f"the transistors do not trip on the slow fall; see {folder.path}/transistor_fall.log")
+    changes, rises = sweep_changes(levels)
+
+    figures = {name: model_figures.get(name) for name in ("vtrip_fall", "vtrip_rise", "hysteresis", "code", "cal_cycles", "iq")}
+    figures["sweep_transitions"] = changes
+    figures["sweep_rises"] = rises
+    figures["transistor_vtrip_fall"] = transistor_figures["vtrip_fall"]
+    figures["transistor_code"] = transistor_figures["code"]
+    if figures["vtrip_fall"] is not None:
+        figures["trip_error"] = abs(figures["vtrip_fall"] - transistor_figures["vtrip_fall"]) * 1e3
+    figures.update({
+        "param_ratio_fall": params["ratio_fall"],
+        "param_ratio_rise": params["ratio_rise"],
+        "param_os0_mv": params["os0"] * 1e3,
+        "param_step_mv": params["step"] * 1e3,
+        "param_os_cal_mv": params["os_cal"] * 1e3,
+        "param_v_lin_uv": params["v_lin"] * 1e6,
+        "param_tau_us": params["tau"] * 1e6,
+        "param_v_speed_mv": params["v_speed"] * 1e3,
+        "param_vpor_fall": params["vpor_fall"],
+        "param_vpor_rise": params["vpor_rise"],
+        "param_t_release_us": params["t_release"] * 1e6,
+        "param_iq_ua": params["iq"] * 1e6,
+    })
+    return figures, problems
+
+
+def main():
+    folder_path = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    try:
+        if vdd is None:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        figures, problems = measure(Folder(folder_path), float(vdd))
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,358 @@
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from eupnea import logic
+from eupnea.run import ROOT
+from eupnea.waves import MeasureError
+from synthetic import clock, digital, pwl, trim, write_wrdata
+
+CASES = pathlib.Path(__file__).parent / "cases"
+RTL = ROOT / "rtl" / "ew_cal.sv"
+LOGIC_HIGH = 1.8
+
+# POR_N at 7.7 us, CMP high from 9.2 us: the clock edges at 8.5 and 9.5 us come before the start,
+# so CAL rises on the 5th edge (12.5 us) and CAL_DONE on the 34th (41.5 us)
+POR = 7.7e-6
+
+
+def edge(number, after=POR):
+    """Time of the given clock edge after 'after', for the 1 MHz clock with edges at 0.5 us past each us."""
+    return np.floor(after * 1e6 - 0.5) * 1e-6 + 0.5e-6 + number * 1e-6
+
+
+def run_waves(code=15, cycles=34, release=None, supply=logic.RAMP, por=(POR,), cmp=(9.2e-6,), cal=None,
+              wait=None, done=None, codes=None, reset=None, gate=None):
+    """A logic run with edges placed by the caller; by default a right search that ends at 'code'."""
+    time = np.arange(0, logic.STOP, 5e-9)
+    vdd = pwl(time, supply)
+    rail = np.full(len(time), LOGIC_HIGH)
+    after = 1e-9
+    start = edge(5) + after
+    done = [edge(cycles) + after] if done is None else done
+    cal = [start, edge(cycles - 4) + after] if cal is None else cal
+    release = done[-1] + 1.5e-6 if release is None and done else release
+    codes = [(0, 16), (edge(10) + after, code)] if codes is None else codes
+    clk = clock(time, vdd)
+    if gate is not None:
+        clk = clk * pwl(time, gate)
+    waves = {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(reset_n)": digital(time, vdd, ([release] if release else []) if reset is None else reset),
+        "v(clk)": clk,
+        "v(xdut.cal_done)": digital(time, rail, done),
+        "v(xdut.por_n)": digital(time, vdd, list(por)),
+        "v(xdut.cmp)": digital(time, vdd, list(cmp)),
+        "v(xdut.cal)": digital(time, rail, cal),
+        "v(xdut.wait)": digital(time, rail, cal[:1] if wait is None else wait, initial=1),
+    }
+    waves.update(trim(time, rail, codes))
+    return waves
+
+
+def search_case(code=15):
+    return logic.Case("search", code)
+
+
+def names(failed):
+    return sorted(line.split(": ")[1] for line in failed)
+
+
+# offsets
+
+@pytest.mark.parametrize("code", [0, 1, 15, 16, 30, 31])
+def test_offset_sits_mid_step(code):
+    step = logic.PARAMS["step"]
+    os0 = logic.os0_for(code)
+    assert logic.offset(code, os0) == pytest.approx(-step)
+    assert logic.offset(code + 1, os0) == pytest.approx(step)
+
+
+def test_cases_cover_the_codes():
+    searches = [case.code for case in logic.CASES if case.kind == "search"]
+    assert searches == [0, 1, 2, 15, 16, 29, 30, 31]
+    card = logic.case_card(logic.CASES[0])
+    assert "os_cal=0 " in card and f"os0={30 * logic.PARAMS['step']:.9g}" in card
+
+
+def test_trips_straddle_the_divider_trips():
+    fall, rise = logic.trips(15)
+    assert fall == pytest.approx((0.9 - 0.4696e-3) / 0.58064)
+    assert rise - fall == pytest.approx(0.0292, abs=0.2e-3)
+
+
+# the search
+
+def test_right_search_passes():
+    failed, count = logic.check_case(search_case(), run_waves())
+    assert failed == []
+    assert count == 6
+
+
+def test_wrong_code_fails():
+    failed, _ = logic.check_case(search_case(15), run_waves(code=14))
+    assert names(failed) == ["code"]
+    assert "code 14 at CAL_DONE, expected 15" in failed[0]
+
+
+def test_search_without_its_lsb_fails():
+    # five cycles short
+    failed, _ = logic.check_case(search_case(), run_waves(cycles=29))
+    assert names(failed) == ["cycles"]
+    assert "29 clock cycles" in failed[0] and "expected 34" in failed[0]
+
+
+def test_long_search_fails():
+    failed, _ = logic.check_case(search_case(), run_waves(cycles=35))
+    assert names(failed) == ["cycles"]
+
+
+def test_later_start_moves_the_expected_count():
+    # CMP first sampled high at 10.5 us, one edge later, so 35 cycles are right and 34 are not
+    failed, _ = logic.check_case(search_case(), run_waves(cmp=(9.7e-6,), cycles=35))
+    assert failed == []
+    failed, _ = logic.check_case(search_case(), run_waves(cmp=(9.7e-6,), cycles=34))
+    assert names(failed) == ["cycles"]
+
+
+def test_single_high_sample_does_not_start():
+    # high at 9.5 us only, then from 11.2 us: two samples in a row first at 11.5 and 12.5 us
+    failed, _ = logic.check_case(search_case(), run_waves(cmp=(9.2e-6, 10.2e-6, 11.2e-6), cycles=36))
+    assert failed == []
+
+
+def test_release_before_cal_done_fails():
+    # released at 30 us and never asserted again, so there is no release after CAL_DONE either
+    failed, _ = logic.check_case(search_case(), run_waves(reset=[30e-6]))
+    assert names(failed) == ["early_release", "release"]
+
+
+def test_glitch_before_cal_done_fails():
+    failed, _ = logic.check_case(search_case(), run_waves(reset=[20e-6, 20.5e-6, 43e-6]))
+    assert names(failed) == ["early_release"]
+
+
+def test_no_release_fails():
+    failed, _ = logic.check_case(search_case(), run_waves(reset=[]))
+    assert names(failed) == ["release"]
+
+
+def test_code_that_moves_after_cal_done_fails():
+    codes = [(0, 16), (edge(10), 15), (60e-6, 14)]
+    failed, _ = logic.check_case(search_case(), run_waves(codes=codes))
+    assert names(failed) == ["hold"]
+
+
+def test_missing_cal_done_fails_every_check_after_it():
+    failed, count = logic.check_case(search_case(), run_waves(done=[]))
+    assert count == 6
+    assert names(failed) == ["code", "cycles", "done", "early_release", "hold", "release"]
+
+
+def test_cmp_on_the_clock_sample_is_in_doubt():
+    waves = run_waves()
+    t = waves["time"]
+    sample = int(np.nonzero(t >= edge(2))[0][0])
+    waves["v(xdut.cmp)"] = np.where(np.arange(len(t)) >= sample, waves["v(vdd)"], 0.0)
+    failed, _ = logic.check_case(search_case(), waves)
+    assert names(failed) == ["cycles"]
+    assert "together" in failed[0]
+
+
+def test_bridge_events_tell_rising_from_falling():
+    values = np.array([0, 0, 1, 1, 0, 0, 1])
+    assert list(logic.bridge_events(values, 0.6)) == [2, 6]
+    assert list(logic.bridge_events(values, 0.6, rising=False)) == [4]
+
+
+# a POR_N pulse in the search
+
+def case_named(name):
+    return next(case for case in logic.CASES if case.name == name)
+
+
+# POR_N falls at 21.5 us and returns at 25.65 us, and the new search starts on the 5th edge after that
+POR_CASE = case_named("por_pulse")
+BACK = 25.65e-6
+
+
+def por_waves(**changes):
+    settings = dict(
+        code=21, supply=POR_CASE.supply, por=(POR, 21.5e-6, BACK), cmp=(9.2e-6, 21.4e-6, 27.2e-6),
+        cal=[edge(5) + 1e-9, 21.502e-6, edge(5, BACK) + 1e-9, edge(30, BACK) + 1e-9],
+        wait=[edge(5) + 1e-9, 21.502e-6, edge(5, BACK) + 1e-9],
+        done=[edge(34, BACK) + 1e-9], codes=[(0, 16), (17.5e-6, 24), (21.502e-6, 16), (edge(10, BACK), 21)])
+    settings.update(changes)
+    return run_waves(**settings)
+
+
+def test_right_por_pulse_passes():
+    failed, count = logic.check_case(POR_CASE, por_waves())
+    assert failed == []
+    assert count == 10
+
+
+def test_search_that_runs_on_through_por_fails():
+    waves = por_waves(cal=[edge(5) + 1e-9, edge(30) + 1e-9], wait=[edge(5) + 1e-9],
+                      codes=[(0, 16), (17.5e-6, 24), (30e-6, 21)])
+    failed, _ = logic.check_case(POR_CASE, waves)
+    assert "restart" in names(failed) and "search_again" in names(failed)
+
+
+def test_cycles_count_from_the_last_por_rise():
+    cal = [edge(5) + 1e-9, 21.502e-6, edge(5, BACK) + 1e-9, edge(25, BACK) + 1e-9]
+    failed, _ = logic.check_case(POR_CASE, por_waves(cal=cal, done=[edge(29, BACK) + 1e-9]))
+    assert names(failed) == ["cycles"]
+
+
+# a stopped clock
+
+STOP_CASE = case_named("clock_stop")
+
+
+def stop_waves(done=81.5e-6 + 1e-9, **changes):
+    # 40 edges missing while stopped, so CAL falls and CAL_DONE rises 40 us later than with a running clock
+    return run_waves(code=10, gate=STOP_CASE.gate, done=[done], cal=[edge(5) + 1e-9, 77.5e-6 + 1e-9],
+                     codes=[(0, 16), (edge(10), 10)], release=83e-6, **changes)
+
+
+def test_right_clock_stop_passes():
+    failed, count = logic.check_case(STOP_CASE, stop_waves())
+    assert failed == []
+    assert count == 9
+
+
+def test_cal_done_while_stopped_fails():
+    failed, _ = logic.check_case(STOP_CASE, stop_waves(done=40e-6))
+    assert "stopped_done" in names(failed)
+
+
+def test_clock_that_never_stops_fails():
+    waves = stop_waves()
+    waves["v(clk)"] = clock(waves["time"], waves["v(vdd)"])
+    failed, _ = logic.check_case(STOP_CASE, waves)
+    assert "stopped" in names(failed)
+
+
+# a dip after calibration
+
+DIP_CASE = case_named("supply_dip")
+
+
+def supply_time(level, start, stop):
+    time = np.linspace(start, stop, 200001)
+    values = pwl(time, DIP_CASE.supply)
+    return float(time[np.nonzero(np.diff(np.sign(values - level)))[0][0]])
+
+
+def dip_waves(assert_at=1.50, release_at=1.63, **changes):
+    t_assert = supply_time(assert_at, 50e-6, 60e-6)
+    t_release = supply_time(release_at, 65e-6, 85e-6)
+    return run_waves(code=5, supply=DIP_CASE.supply, codes=[(0, 16), (edge(10), 5)],
+                     reset=[43e-6, t_assert, t_release], **changes)
+
+
+def test_right_dip_passes():
+    failed, count = logic.check_case(DIP_CASE, dip_waves())
+    assert failed == []
+    assert count == 9
+
+
+def test_release_below_the_rising_trip_fails():
+    failed, _ = logic.check_case(DIP_CASE, dip_waves(release_at=1.56))
+    assert names(failed) == ["dip_release"]
+
+
+def test_assert_above_the_falling_trip_fails():
+    failed, _ = logic.check_case(DIP_CASE, dip_waves(assert_at=1.57))
+    assert names(failed) == ["dip_assert"]
+
+
+def test_new_search_in_the_dip_fails():
+    waves = dip_waves(cal=[edge(5) + 1e-9, edge(30) + 1e-9, 62e-6, 63e-6])
+    failed, _ = logic.check_case(DIP_CASE, waves)
+    assert names(failed) == ["hold"]
+
+
+# inputs
+
+def test_garbled_run_fails():
+    with pytest.raises(MeasureError):
+        logic.read_case(CASES / "logic_garbled.dat")
+
+
+def test_run_without_cmp_fails(tmp_path):
+    waves = run_waves()
+    del waves["v(xdut.cmp)"]
+    write_wrdata(tmp_path / "run.dat", waves)
+    with pytest.raises(MeasureError):
+        logic.read_case(tmp_path / "run.dat")
+
+
+def test_written_run_reads_back(tmp_path):
+    write_wrdata(tmp_path / "run.dat", run_waves())
+    failed, _ = logic.check_case(search_case(), logic.read_case(tmp_path / "run.dat"))
+    assert failed == []
+
+
+def test_reset_log():
+    assert logic.parse_reset_log("samples = 281\nunknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("name", ["logic_reset_no_line.log", "logic_reset_garbled.log"])
+def test_bad_reset_log_fails(name):
+    with pytest.raises(MeasureError):
+        logic.parse_reset_log((CASES / name).read_text())
+
+
+def test_reset_log_without_samples_fails():
+    with pytest.raises(MeasureError):
+        logic.parse_reset_log("samples = 0\nunknown_outputs = 0\n")
+
+
+# the reset test itself, in Icarus
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+
+
+@needs_icarus
+def test_reset_test_is_clean_on_the_rtl(tmp_path):
+    assert logic.reset_test(tmp_path) == 0
+
+
+@needs_icarus
+@pytest.mark.parametrize("register", ["WAIT", "TRIM"])
+def test_register_left_out_of_reset_counts(tmp_path, register):
+    lines = RTL.read_text().splitlines()
+    start = lines.index("    if (!POR_N) begin", lines.index("  // Sequencer"))
+    kept = [line for number, line in enumerate(lines)
+            if not (start < number < start + 10 and line.strip().startswith(f"{register} "))]
+    assert len(kept) == len(lines) - 1
+    rtl = tmp_path / "ew_cal.sv"
+    rtl.write_text("\n".join(kept) + "\n")
+    assert logic.reset_test(tmp_path, rtl=rtl) > 0
+
+
+@needs_icarus
+def test_reset_test_that_does_not_compile_fails(tmp_path):
+    bench = tmp_path / "broken_tb.sv"
+    bench.write_text("module broken_tb; initial begin $display(\"unknown_outputs = 0\") end endmodule\n")
+    with pytest.raises(MeasureError):
+        logic.reset_test(tmp_path, bench=bench)
+
+
+def test_crashed_run_prints_no_failures(tmp_path, monkeypatch, capsys):
+    def crash(folder, case):
+        raise MeasureError("ngspice failed")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
+    monkeypatch.setattr(logic, "link_image", lambda folder: None)
+    monkeypatch.setattr(logic, "simulate", crash)
+    assert logic.main() == 1
+    out = capsys.readouterr().out
+    assert "failures" not in out
+    assert "unknown_outputs = 0" in out

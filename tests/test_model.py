@@ -1,0 +1,119 @@
+import math
+
+import pytest
+
+from eupnea import model
+from eupnea.waves import MeasureError
+
+# figures as the block decks print them, near the tt run
+BLOCKS = {
+    "divider": {"ratio_fall": 0.58064, "ratio_rise": 0.56989, "i_div": 1.5},
+    "comparator": {"offset_mv": 1.2, "msb_step_mv": 0.8, "range_mv": 15.5, "code_static": 16.0,
+                   "t_decide_us": 1.2, "iq_core": 2.0, "iq_stage2": 0.4},
+    "hold": {"vpor_rise": 1.38, "vpor_fall": 1.36},
+    "release": {"assert_ns": 3.0, "release_us": 1.5, "i_hold": 0.5, "i_bias": 0.6},
+    "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
+}
+
+
+def blocks(**changes):
+    copy = {deck: dict(figures) for deck, figures in BLOCKS.items()}
+    for name, value in changes.items():
+        for figures in copy.values():
+            if name in figures:
+                figures[name] = value
+    return copy
+
+
+def test_parameters_known_answer():
+    params = model.parameters(blocks())
+    # half a code step: (offset at 31 - offset at 0)/62 with range_mv = (offset 31 - offset 0)/2
+    assert params["step"] == pytest.approx(0.5e-3)
+    assert params["os0"] == pytest.approx(0.8e-3)
+    # calibration zero in the middle of the step above code 16: offset(16) + os_cal = -step
+    assert params["os0"] + params["os_cal"] + (2 * 16 - 31) * params["step"] == pytest.approx(-params["step"])
+    # the fitted comparator gives back both decision times
+    for overdrive, time in ((2 * params["step"], 1.2e-6), (5e-3, 0.6e-6)):
+        delay = math.log(2.0) * params["tau"] / (1 + overdrive / params["v_speed"])
+        assert delay == pytest.approx(time, rel=1e-6)
+    # 1 mV and 5 mV: 1.2 us against 0.6 us gives v_speed = (5 - 2 x 1) / (2 - 1) mV
+    assert params["v_speed"] == pytest.approx(3e-3)
+    assert params["t_release"] == pytest.approx(1.5e-6)
+    assert params["iq"] == pytest.approx(5.0e-6)
+
+
+def test_static_code_sets_calibration_shift_sign():
+    low = model.parameters(blocks(code_static=10.0))
+    high = model.parameters(blocks(code_static=20.0))
+    # a higher static code means a more negative offset with both inputs on the reference
+    assert low["os_cal"] > high["os_cal"]
+    assert low["os_cal"] - high["os_cal"] == pytest.approx(20 * 0.5e-3)
+
+
+def test_fit_in_either_order_of_edges():
+    slow_fall = model.parameters(blocks(t_fall_big_us=0.6, t_rise_big_us=0.5))
+    slow_rise = model.parameters(blocks(t_fall_big_us=0.5, t_rise_big_us=0.6))
+    assert slow_fall["v_speed"] == pytest.approx(slow_rise["v_speed"])
+    assert slow_fall["tau"] == pytest.approx(slow_rise["tau"])
+
+
+def test_fit_without_speed_up():
+    tau, v_speed = model.fit_comparator(1e-3, 1e-6, 5e-3, 1e-6)
+    assert v_speed >= 1e3
+    assert tau == pytest.approx(1e-6 / math.log(2.0), rel=1e-5)
+
+
+def test_fit_faster_than_slewing_is_bounded():
+    tau, v_speed = model.fit_comparator(1e-3, 1e-6, 5e-3, 0.1e-6)
+    assert v_speed == pytest.approx(1e-5)
+
+
+def test_fit_with_overdrives_swapped_fails():
+    with pytest.raises(MeasureError):
+        model.fit_comparator(5e-3, 0.6e-6, 1e-3, 1.2e-6)
+
+
+def test_trim_that_runs_backwards_fails():
+    with pytest.raises(MeasureError, match="does not lower CMP"):
+        model.parameters(blocks(range_mv=-15.5))
+
+
+def test_swapped_por_thresholds_fail():
+    with pytest.raises(MeasureError, match="POR_N"):
+        model.parameters(blocks(vpor_rise=1.36, vpor_fall=1.38))
+
+
+def test_missing_figure_fails():
+    missing = blocks()
+    del missing["comparator"]["code_static"]
+    with pytest.raises(MeasureError, match="code_static"):
+        model.parameters(missing)
+
+
+def test_parse_figures_reads_echo_and_print():
+    text = "offset_mv = 1.14778\nvpor_rise           =  1.383887e+00\nNo. of Data Rows : 23514\nratio = nan\n"
+    assert model.parse_figures(text) == {"offset_mv": 1.14778, "vpor_rise": 1.383887}
+
+
+def sweep_text(levels):
+    return "\n".join(f"sweep {code} {0.9 if high else 0.1}" for code, high in enumerate(levels))
+
+
+def test_sweep_high_to_low():
+    levels = model.sweep_levels(sweep_text([True] * 17 + [False] * 15))
+    assert model.sweep_changes(levels) == (1, 0)
+
+
+def test_sweep_that_runs_backwards():
+    levels = model.sweep_levels(sweep_text([False] * 17 + [True] * 15))
+    assert model.sweep_changes(levels) == (1, 1)
+
+
+def test_sweep_with_a_glitch():
+    levels = [True] * 10 + [False] + [True] * 6 + [False] * 15
+    assert model.sweep_changes(levels) == (3, 1)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(MeasureError, match="31 of 32"):
+        model.sweep_levels(sweep_text([True] * 31))
