@@ -11,8 +11,8 @@ IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_m
 
 .PHONY: all deps sim test pytest signoff pending clean
 
-# Python packages that the measurements, the layout script and their tests import
-PACKAGES := "pytest>=7" "numpy>=1.24" "klayout>=0.28"
+# Python packages that the measurements, the plots, the layout script and their tests import
+PACKAGES := "pytest>=7" "numpy>=1.24" "klayout>=0.28" "matplotlib>=3.6"
 
 all: $(IMAGES) build/gds/ew_core.gds build/ew_monitor.osdi
 
@@ -114,6 +114,11 @@ model-records: all deps
 	signoff sim signoff/eupnea.toml model --corner ss_cold --out build/records/model_ss_cold
 	$(PYTHON) -m eupnea.records build/records/model_ss_cold/spec/model/ss_cold/model_card.spice \
 		--offset-sd-mv 2.63 --samples 1000 --jobs 4 --out build/records/model
+
+# Datasheet plots from the run folders of the last signoff run
+.PHONY: plots
+plots: deps
+	$(PYTHON) -m eupnea.plots --spec build/signoff/eupnea/spec --out doc
 
 # Late reference on the mismatch samples at ss_cold, run outside CI
 .PHONY: lateref

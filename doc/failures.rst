@@ -152,3 +152,43 @@ series make the half unit, and both are drawn beside the offset unit in the DAC 
 of commit 2de5b08 (ew_core extracted) gave 1.5505, 1.5503 and 1.5508 V at tt, ss_cold and ff_hot,
 and over the 30 mismatch samples 1.5465 to 1.5529 V with a mean of 1.5498 V, so ``mismatch_trip_centre`` is met. With the schematic core, 8 samples gave a mean of
 1.5496 V (``signoff sim signoff/eupnea.toml mismatch --corner ss_cold --samples 8 --schematic``).
+
+Model code two steps off the transistors
+----------------------------------------
+
+The first model bench took the model's offset from the core's offsets through the tap (codes 0, 15,
+16 and 31 in ``bench/comparator.sp``) and nothing else. At tt its search ended at code 14 where the
+transistors ended at 16, and the model tripped at 1.5476 V against 1.5505 V (2.87 mV apart,
+``signoff sim signoff/eupnea.toml model --corner tt`` while the bench was written). The cause is the
+trim DAC's one and a half offset units, which sit on FTAP during the search and move to FREF when
+CAL drops (the fix for the low calibrated trip above). The search sees an offset about 1.7 mV lower
+than the tap does. The model now has ``os_cal``, the offset shift while CAL is high, set from the
+static code of the same comparator run so that the search's zero lies in the middle of that code's
+step. The model then found code 16 at all three corners, 0.30 to 0.47 mV from the transistors.
+
+Comparator transfer and decision time in the model
+--------------------------------------------------
+
+The model's comparator first took v_lin from the 10 to 90 % width of the core's DC transfer. A DC
+sweep of 1,000 points at 2 uV took six minutes on the extracted core, and a bisection of both
+points found them equal: the transfer is a step narrower than the bisection's resolution. v_lin is
+now 1 % of a code step and only keeps the model smooth.
+
+With that v_lin and tau from the one-step decision time, the model's delay was the same at every
+overdrive. The fall-rate record on the model then asserted reset only after the supply had reached
+its 1.40 V floor on falls of 0.2 V/us and faster, and 125 mV below the trip at 0.1 V/us, where the
+transistors' droop row asserts within tens of mV of it. A fit of v_lin and tau to decision times at
+a one-code step and at a 5 mV step (``bench/model_decide.sp``) could not reach the transistors'
+ratio (about 3) and sat at v_lin near 5.9 mV, which made the model's DC gain so low that its search
+ended at code 18 and its trip moved 4.3 to 5.2 mV from the transistors, over the 5 mV limit at
+ff_hot. The model now keeps the sharp DC transfer and lets the time constant fall with overdrive,
+tau / (1 + abs(overdrive) / v_speed), with tau and v_speed fitted to the two decision times. The three
+corners then agreed within 0.04 mV.
+
+Model record stalled at a 2 ns step
+-----------------------------------
+
+The fall-rate record ran the model with ew_cal in d_cosim and a maximum step of 0.002 V over the
+fall rate. At 1 V/us that is 2 ns, and the run stopped advancing at 58 us, before the fall began.
+With 5 ns it finished in under a second. ``eupnea/records.py`` keeps the step at 5 ns or more and
+stops a run that takes longer than 10 minutes, which then counts as a failed record.

@@ -2,7 +2,9 @@ Records
 =======
 
 Runs that are too long for CI, or that show a condition of use rather than a row, are made with a
-make target and recorded here with the commit that they ran on.
+make target and recorded here with the commit that they ran on. The records that a user of the IP
+needs (the model's 1,000-sample calibration and fall-rate sweep, the trip's drift between 0 and
+70 C and the comparator's noise) are in the datasheet's Records section.
 
 Late reference
 --------------

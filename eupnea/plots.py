@@ -123,15 +123,14 @@ def droop_plot(spec, out):
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:green", "tab:red")):
         waves = read_wrdata(spec / "monitor" / corner / "monitor.dat")
         t = waves["time"] * 1e6
-        window = (t >= 334) & (t <= 345)
+        window = (t >= 336.5) & (t <= 339.5)
         axes.plot(t[window], waves["v(vdd)"][window], color=colour, linewidth=0.8, linestyle="--")
         axes.plot(t[window], waves["v(reset_n)"][window], color=colour, label=f"RESET_N, {corner}")
     axes.axhline(1.55, color="gray", linewidth=0.6)
-    axes.axhline(1.50, color="gray", linewidth=0.6, linestyle=":")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.legend(fontsize=8)
-    axes.set_title("Droop at 0.1 V/us from the corner supply (dashed), extracted core")
+    axes.set_title("Droop at 0.1 V/us from 1.8 V (supply dashed), extracted core")
     figure.tight_layout()
     figure.savefig(out / "droop.png")
     plt.close(figure)

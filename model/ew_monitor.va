@@ -43,7 +43,7 @@ module ew_monitor(VDD, VSS, VREF, RESET_N, POR_N, CMP, D0, D1, D2, D3, D4, CAL, 
     // width of a logic input's threshold
     parameter real v_logic = 20e-3 from (0:inf);
 
-    real vdd, half, b0, b1, b2, b3, b4, cal, cal_done, waiting, resetting;
+    real vdd, half, b0, b1, b2, b3, b4, cal, cal_done, waiting, released;
     real code, offset, tap_fall, vtap, vin, overdrive, speed, por, cmp, rising, target, rate;
 
     analog function real level;
@@ -67,14 +67,14 @@ module ew_monitor(VDD, VSS, VREF, RESET_N, POR_N, CMP, D0, D1, D2, D3, D4, CAL, 
         cal = level(V(CAL, VSS), half, v_logic);
         cal_done = level(V(CAL_DONE, VSS), half, v_logic);
         waiting = level(V(WAIT, VSS), half, v_logic);
-        resetting = level(V(RESET_N, VSS), half, v_logic);
+        released = level(V(RESET_N, VSS), half, v_logic);
 
         // trim: a rising code raises the offset, so it drives CMP low
         code = b0 + 2.0 * b1 + 4.0 * b2 + 8.0 * b3 + 16.0 * b4;
         offset = os0 + cal * os_cal + (2.0 * code - 31.0) * step;
 
         // divider and input mux
-        tap_fall = resetting + waiting - resetting * waiting;
+        tap_fall = released + waiting - released * waiting;
         vtap = vdd * (ratio_rise + tap_fall * (ratio_fall - ratio_rise));
         vin = (1.0 - cal) * (vtap - V(VREF, VSS));
 

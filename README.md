@@ -30,18 +30,23 @@ from VDD.
 
 ## Results
 
-The table below is from the CI run of commit 2de5b08 (`.ci/run` on a clean clone with an empty
-HOME and nothing beside it, 8 cores). `make test` took 856 s. `signoff run` ended SIGNOFF PASS on
-`signoff/ew_core.toml` and SIGNOFF OPEN on `signoff/eupnea.toml`, with 37 of 43 rows met and the
-planted circuit fault caught. The six rows that are not measured belong to parts not built yet (the
-Verilog-A model, the logic testbench and the logic flow), and they are listed in `signoff/pending`
-with the rest of the open work. The rows are copied from `spec/table.md` of that run, without its
-Least and Greatest columns.
+The table below is from the CI run of commit 23c5482 (`.ci/run` on a clean clone with an empty
+HOME and the shared lock beside it, 8 cores, while a model record ran on four of them). `make test`
+took 1248 s. `signoff run` ended SIGNOFF PASS on both configurations. In `signoff/eupnea.toml` all
+47 rows were met and the three planted faults were caught: the divider's crossed gates by
+`divider_ratio_fall`, the falling tap one unit high by `model_trip_fall` (1.5221 V at ss_cold), and
+the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). In
+`signoff/ew_core.toml` the drawn core passed DRC, LVS, extraction and its row, and LVS caught its
+layout fault. The rows are copied from `spec/table.md` of that run, without its Least and Greatest
+columns. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures for a user of the
+IP, with minimum, typical and maximum values from the same run.
 
 ew_core, the preamplifier with its trim DAC, is the only drawn block. Every testbench that contains
 it simulated the netlist that Magic extracted from its layout, and the other blocks from their
-schematics, which is what the Netlist column says. The Status column is signoff's own, and it says
-"on the schematic" for every row of this configuration because those other blocks are schematics.
+schematics, which is what the Netlist column says. The model rows compare the Verilog-A model with
+the whole monitor on the extracted core, the logic rows run the RTL in Icarus, and the flow rows
+time the routed logic. The Status column is signoff's own, and it says "on the schematic" for every
+row that simulates transistors, because the blocks other than ew_core are schematics.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -59,12 +64,12 @@ schematics, which is what the Netlist column says. The Status column is signoff'
 | Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | ew_core extracted | met on the schematic |
 | Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.2106 | V | ss_cold ramp_us=10 | schematic | met on the schematic |
 | Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | schematic | met |
-| Model falling trip against the transistors at the same corner | at most 5 |  | mV |  | none yet | not measured |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  | none yet | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  | none yet | not measured |
-| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  | none yet | not measured |
-| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  | none yet | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  | violations |  | none yet | not measured |
+| Model falling trip against the transistors at the same corner | at most 5 | 0.035651 | mV | ff_hot | model, and ew_core extracted | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | RTL and model | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 1.0108 | ns | tt | routed logic | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1961 | ns | tt | routed logic | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | routed logic | met |
 | First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | 0.029281 | mV | ss_cold | ew_core extracted | met on the schematic |
 | Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0013386 |  | ff_hot | ew_core extracted | met on the schematic |
 | Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | schematic | met on the schematic |
@@ -90,12 +95,16 @@ schematics, which is what the Netlist column says. The Status column is signoff'
 | Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0014531 |  | ff_hot | ew_core extracted | met on the schematic |
 | Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
 | First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.917 | mV | ss_cold | ew_core extracted | met on the schematic |
+| Falling trip of the Verilog-A model after its calibration, held to the falling trip's limits (C1) | at least 1.53, at most 1.57 | 1.5509 | V | ff_hot | model | met on the schematic |
+| Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032409 | V | ss_cold | model | met on the schematic |
+| CMP changes once over a static sweep of the model's 32 codes (C3) | at least 1, at most 1 | 1 |  | tt | model | met on the schematic |
+| No change from low to high over the model's static sweep, so a rising code drives CMP low (C3) | at most 0 | 0 |  | tt | model | met on the schematic |
 
 The 30 mismatch samples of that run trimmed to codes 9 to 20. Their input-referred offset is read
 from a slow fall at three codes: 01111, which adds no correction, 10000, the code that the logic
 resets to, and the calibrated code. The same 30 seeds with the schematic core (`signoff sim
-signoff/eupnea.toml mismatch --corner ss_cold --samples 30 --schematic` on the same commit) give a
-spread close to the extracted one, so the drawn core keeps its mismatch. The seeds draw different values for the two
+signoff/eupnea.toml mismatch --corner ss_cold --samples 30 --schematic` on commit 2de5b08, whose
+circuits are those of 23c5482) give a spread close to the extracted one, so the drawn core keeps its mismatch. The seeds draw different values for the two
 netlists, so the samples do not match one to one.
 
 | Input offset, mV | Extracted: mean | Extracted: standard deviation | Extracted: range | Schematic: mean | Schematic: standard deviation |
@@ -109,8 +118,9 @@ in LVS. Half its trim range at the input is 13.2 mV at ss_cold against a limit o
 layout fault (the input pair's lower drain straps exchanged) is caught by LVS.
 
 Runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at six
-crossings of process, supply, temperature and passives) and `doc/records.rst` (a reference that
-arrives after the search has begun).
+crossings of process, supply, temperature and passives), `doc/records.rst` (a reference that
+arrives after the search has begun) and the datasheet (the model's 1,000-sample calibration and
+fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
 
 ## Drawn core
 
@@ -128,22 +138,27 @@ listed net by net, and the ports are labelled on metal at the edge. `layout/rend
 
 | Command | What it does |
 |---|---|
-| `make` | Compiles the logic and its testbench wrappers for d_cosim into `build/` |
+| `make` | Compiles the logic and its testbench wrappers for d_cosim, the Verilog-A model (OpenVAF) and the drawn core into `build/` |
 | `make sim` | Runs the monitor testbench at the typical corner and prints its figures |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | Draws ew_core into `build/gds/ew_core.gds` (also part of `make`) |
 | `make layout-png` | Renders the drawn core into `doc/ew_core_layout.png` |
 | `make crossings` | Runs the shortest testbench of each block at the crossings of `bench/crossings.toml`, outside CI |
 | `make lateref` | Runs the late-reference record of `bench/lateref.toml`, outside CI |
+| `make flow` | Runs the stock OpenROAD flow on the logic (`flow/run_flow.sh`, also the `flow` testbench) |
+| `make model-records` | Runs the model's 1,000-sample calibration and its fall-rate sweep at ss_cold, outside CI |
+| `make tempdrift`, `make noise` | Run the temperature-drift and noise records of `bench/records.toml` at tt, outside CI |
+| `make plots` | Makes the datasheet's plots in `doc/` from the run folders of the last `signoff run` |
 
 `.ci/run` installs make, Python and pip from the distribution where they are missing and the Python
 packages, checks that every tool is present, and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and the Icarus bridge (`ivlng`), Icarus Verilog, Python 3
-with NumPy, pytest and the klayout module, Magic, netgen and KLayout for the drawn core's checks,
-the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command
+The project needs ngspice 45 with d_cosim and the Icarus bridge (`ivlng`), Icarus Verilog, OpenVAF
+for the model, Python 3 with NumPy, pytest, Matplotlib and the klayout module,
+Magic, netgen and KLayout for the drawn core's checks, OpenROAD, Yosys and OpenROAD-flow-scripts
+under `FLOW_HOME` for the logic's flow, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command
 installed on the build machine. `signoff` judges the figures that the testbenches print against the
 locked limits in `signoff/eupnea.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -159,4 +174,6 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | The configurations of the monitor and of the drawn core, the locked limits and the list of open items |
 | `layout/` | The drawing script of ew_core, its kit layer helpers and the renderer of its picture |
-| `doc/` | The design review tables, the design failures, the crossings and the records |
+| `model/` | The Verilog-A model of the analog part of the monitor |
+| `flow/` | The OpenROAD flow script of the logic, its configuration, constraints and report reader |
+| `doc/` | The datasheet and its plots, the design review tables, the design failures, the crossings and the records |
