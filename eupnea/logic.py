@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from .measure import crossings, logic_edges
-from .run import ROOT
+from .run import ROOT, link_image
 from .sweep import code_trace
 from .waves import MeasureError, read_wrdata
 
@@ -137,16 +137,6 @@ def simulate(folder, case):
 
 def read_case(path):
     return read_wrdata(path, SIGNALS)
-
-
-def link_image(folder):
-    image = ROOT / "build" / IMAGE
-    if not image.exists():
-        raise MeasureError(f"{image} is missing: run make first")
-    link = folder / IMAGE
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(image)
 
 
 # Waveform reading
@@ -431,7 +421,7 @@ def main():
 
     failures = []
     try:
-        link_image(folder)
+        link_image(folder, IMAGE)
         for case in CASES:
             failed, _ = check_case(case, simulate(folder, case))
             failures += failed

@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from . import monitor
-from .run import ROOT
+from .run import ROOT, link_image
 from .waves import MeasureError, print_figures, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
@@ -138,13 +138,7 @@ class Folder:
         self.path = pathlib.Path(path)
         self.header = os.environ.get("SIGNOFF_HEADER", str(self.path / "header.spice"))
         self.netlist = os.environ.get("SIGNOFF_NETLIST", str(self.path / "cells.spice"))
-        image = ROOT / "build" / IMAGE
-        if not image.exists():
-            raise MeasureError(f"{image} is missing: run make first")
-        link = self.path / IMAGE
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(image)
+        link_image(self.path, IMAGE)
 
     def write(self, deck, name, cells=True, replace=()):
         lines = (ROOT / "bench" / deck).read_text().splitlines()

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from .measure import code_at, ratio_crossing, value_at
-from .run import ROOT
+from .run import ROOT, link_image
 from .waves import MeasureError, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
@@ -53,9 +53,7 @@ def run_one(folder, card, rate):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_card.spice").write_text(card)
     (folder / ".spiceinit").write_text(f"osdi {ROOT / 'build' / 'ew_monitor.osdi'}\n")
-    link = folder / IMAGE
-    if not link.exists():
-        link.symlink_to(ROOT / "build" / IMAGE)
+    link_image(folder, IMAGE)
     stop = FALL_START + 0.2 / rate + 10e-6
     deck = (ROOT / "bench" / "model_record.sp").read_text()
     deck = deck.replace(".param fall_rate=1e3", f".param fall_rate={rate:.9g}")

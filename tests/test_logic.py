@@ -350,7 +350,7 @@ def test_crashed_run_prints_no_failures(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
-    monkeypatch.setattr(logic, "link_image", lambda folder: None)
+    monkeypatch.setattr(logic, "link_image", lambda folder, image: None)
     monkeypatch.setattr(logic, "simulate", crash)
     assert logic.main() == 1
     out = capsys.readouterr().out
