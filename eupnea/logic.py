@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from .measure import crossings, logic_edges
-from .run import ROOT, link_image
+from .run import ROOT, link_image, run_ngspice
 from .sweep import code_trace
 from .waves import MeasureError, read_wrdata
 
@@ -117,15 +117,6 @@ def case_deck(case):
             raise MeasureError(f"{DECK.name} has no '{old}'")
         text = text.replace(old, new)
     return text
-
-
-def run_ngspice(folder, deck):
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = folder / (pathlib.Path(deck).stem + ".log")
-    log.write_text(done.stdout + done.stderr)
-    errors = re.findall(r"(?mi)^(?:error|.*fatal|.*time reversal).*$", done.stdout + done.stderr)
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck} ({errors[0] if errors else 'exit ' + str(done.returncode)}); see {log}")
 
 
 def simulate(folder, case):

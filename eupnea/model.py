@@ -8,26 +8,15 @@ import subprocess
 import sys
 
 from . import monitor
-from .run import ROOT, link_image
-from .waves import MeasureError, print_figures, read_wrdata
+from .run import ROOT, check_log, link_image, run_ngspice
+from .waves import MeasureError, parse_figures, print_figures, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
 BIG_OVERDRIVE = 5e-3
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SWEEP_LINE = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s*$")
 
 # the transistors run bench/monitor.sp up to the end of its slow fall
 FALL_STOP = "185u"
-
-
-def parse_figures(text):
-    """'name = number' lines of an ngspice log, as a dict of floats."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
 
 
 def require(figures, names, deck):
@@ -162,13 +151,11 @@ class Folder:
         code = process.wait()
         log.close()
         text = pathlib.Path(log.name).read_text()
-        errors = re.findall(r"(?mi)^(?:error|.*fatal).*$", text)
-        if code != 0 or errors:
-            raise MeasureError(f"ngspice failed on {log.name} ({errors[0] if errors else 'exit ' + str(code)})")
+        check_log(text, code, log.name)
         return text
 
     def run(self, name):
-        return self.finish(self.start(name))
+        return run_ngspice(self.path, name)
 
 
 def measure(folder, vdd):

@@ -12,10 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .sweep import code_trace  # noqa: E402
-from .waves import MeasureError, read_wrdata  # noqa: E402
+from .waves import MeasureError, parse_figures, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^ss_cold_sample_(\d+)$")
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
@@ -27,12 +26,7 @@ def figures_of(folder):
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return parse_figures(text)
 
 
 def need(figures, name, where):

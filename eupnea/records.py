@@ -2,17 +2,15 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 from .measure import code_at, ratio_crossing, value_at
-from .run import ROOT, link_image
+from .run import ROOT, link_image, run_ngspice
 from .waves import MeasureError, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
@@ -62,13 +60,7 @@ def run_one(folder, card, rate):
     step = min(20e-9, max(5e-9, 0.005 / rate))
     deck = deck.replace("tran 5n 290u 0 20n", f"tran 5n {stop:.9g} 0 {step:.3g}")
     (folder / "record.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"ngspice ran out of time in {folder}") from error
-    (folder / "record.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^(?:error|.*fatal)", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed in {folder}")
+    run_ngspice(folder, "record.sp", timeout=600)
     return trip_of(read_wrdata(folder / "record.dat", SIGNALS))
 
 

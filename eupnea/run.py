@@ -22,6 +22,31 @@ def link_image(folder, image):
     link.symlink_to(source)
 
 
+# An error line, a fatal stop, or the Icarus shim's time reversal, after which d_cosim's logic is stale
+ERRORS = re.compile(r"(?mi)^(?:error|.*fatal|.*time reversal).*$")
+
+
+def check_log(text, returncode, log):
+    """Fail a finished ngspice run whose exit code or output shows an error."""
+    errors = ERRORS.findall(text)
+    if returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed ({errors[0] if errors else 'exit ' + str(returncode)}); see {log}")
+
+
+def run_ngspice(folder, deck, timeout=None):
+    """Run ngspice on deck in folder and keep its output beside it as DECK.log. Returns the output."""
+    folder = pathlib.Path(folder)
+    log = folder / (pathlib.Path(deck).stem + ".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"ngspice ran out of time on {deck}; see {folder}") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    check_log(text, done.returncode, log)
+    return text
+
+
 def run_deck(deck, images, folder=None):
     """Run bench/<deck> in $SIGNOFF_DIR with the project's root filled in and the logic images linked.
 
@@ -33,10 +58,5 @@ def run_deck(deck, images, folder=None):
     for image in images:
         link_image(folder, image)
     (folder / deck).write_text(text)
-    log = folder / (pathlib.Path(deck).stem + ".log")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    errors = re.findall(r"(?mi)^(?:error|.*fatal).*$", done.stdout + done.stderr)
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck} ({errors[0] if errors else 'exit ' + str(done.returncode)}); see {log}")
+    run_ngspice(folder, deck)
     return folder

@@ -3,13 +3,27 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
 class MeasureError(Exception):
     """A waveform or a figure that cannot be measured."""
+
+
+def parse_figures(text):
+    """'name = number' lines of a log, as printed by ngspice or a post script, as a dict of floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
 
 
 def read_wrdata(path, required=()):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from eupnea import model
-from eupnea.waves import MeasureError
+from eupnea.waves import MeasureError, parse_figures
 
 # figures as the block decks print them, near the tt run
 BLOCKS = {
@@ -92,7 +92,7 @@ def test_missing_figure_fails():
 
 def test_parse_figures_reads_echo_and_print():
     text = "offset_mv = 1.14778\nvpor_rise           =  1.383887e+00\nNo. of Data Rows : 23514\nratio = nan\n"
-    assert model.parse_figures(text) == {"offset_mv": 1.14778, "vpor_rise": 1.383887}
+    assert parse_figures(text) == {"offset_mv": 1.14778, "vpor_rise": 1.383887}
 
 
 def sweep_text(levels):

@@ -32,7 +32,8 @@ from VDD.
 
 The table below is from the CI run of commit 23c5482 (`.ci/run` on a clean clone with an empty
 HOME and the shared lock beside it, 8 cores, while a model record ran on four of them). `make test`
-took 1248 s. `signoff run` ended SIGNOFF PASS on both configurations. In `signoff/eupnea.toml` all
+took 1248 s there. The CI run of commit a6a6cce, which added the datasheet, its plots and one shared
+helper, gave the same table with the machine to itself, and `make test` took 1117 s. `signoff run` ended SIGNOFF PASS on both configurations. In `signoff/eupnea.toml` all
 47 rows were met and the three planted faults were caught: the divider's crossed gates by
 `divider_ratio_fall`, the falling tap one unit high by `model_trip_fall` (1.5221 V at ss_cold), and
 the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). In
