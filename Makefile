@@ -107,7 +107,7 @@ noise: all
 	signoff sim bench/records.toml noise --corner tt --out build/records_noise
 
 # Records on the model at ss_cold: 1,000 offsets drawn with the spread of the untrimmed input offset
-# over the 30 extracted mismatch samples of the CI run of 3a81a56 (sd 2.63 mV), and the trip over
+# over the 30 extracted mismatch samples of the CI run of 23c5482 (sd 2.63 mV), and the trip over
 # supply fall rates from 0.01 to 1 V/us
 .PHONY: model-records
 model-records: all deps
