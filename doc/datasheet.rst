@@ -481,8 +481,8 @@ alone.
 Records
 -------
 
-These runs are too long for CI or need a condition that CI does not set. Each was run once and is
-recorded with the command that made it.
+These runs are too long for CI or need a condition that CI does not set. Each was run once, on
+the circuits and testbenches of commit 23c5482, and is recorded with the command that made it.
 
 **Calibration over 1,000 offsets, on the model.** ``make model-records`` on commit 23c5482 took the
 model's parameters at ss_cold from the model testbench, then drew 1,000 values of os0 about its
