@@ -1,20 +1,11 @@
 * Eupnea-Watch model record: power-up, calibration and one fall at fall_rate (V/s)
 
-* run by eupnea.records, which writes model_card.spice and sets fall_rate
+* run by eupnea.records, which writes model_card.spice, sets fall_rate and puts the project's root
+* in place of $ROOT
 .include model_card.spice
 .param fall_rate=1e3
 .param fall_end={70u + 0.2/fall_rate}
-.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["ew_cal_cosim.vvp"]
-
-.subckt ew_monitor_model VDD VSS VREF CLK RESET_N
-Nanalog VDD VSS VREF RESET_N POR_N CMP D0 D1 D2 D3 D4 CAL CAL_DONE WAIT ew_monitor_card
-Ain [CLK POR_N CMP] [clk_d por_d cmp_d] ew_to_logic
-.model ew_to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.3n fall_delay=0.3n
-Acal [clk_d por_d cmp_d] [trim4_d trim3_d trim2_d trim1_d trim0_d cal_d cal_done_d wait_d] ew_cal_logic
-Aout [trim4_d trim3_d trim2_d trim1_d trim0_d cal_d cal_done_d wait_d] [D4 D3 D2 D1 D0 CAL CAL_DONE WAIT]
-+ ew_from_logic
-.model ew_from_logic dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=0.2n t_fall=0.2n
-.ends ew_monitor_model
+.include $ROOT/model/ew_monitor_model.spice
 
 * supply: 10 us ramp, calibration, 1.60 V from 62 us, then down to 1.40 V at fall_rate
 Vsupply vsup 0 pwl(0 0 10u {vdd} 60u {vdd} 62u 1.60 70u 1.60 {fall_end} 1.40 {fall_end + 10u} 1.40)

@@ -111,7 +111,7 @@ def case_card(case):
 
 
 def case_deck(case):
-    text = DECK.read_text()
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
     for old, new in ((".include case.spice", f".include {case.name}.spice"), ("logic.dat", f"{case.name}.dat")):
         if old not in text:
             raise MeasureError(f"{DECK.name} has no '{old}'")

@@ -133,7 +133,7 @@ class Folder:
         lines = (ROOT / "bench" / deck).read_text().splitlines()
         body = "\n".join(lines[1:])
         body = body.replace(".include spice/", f".include {ROOT}/spice/")
-        body = body.replace(f"$ROOT/build/{IMAGE}", IMAGE)
+        body = body.replace(f"$ROOT/build/{IMAGE}", IMAGE).replace("$ROOT", str(ROOT))
         for old, new in replace:
             if old not in body:
                 raise MeasureError(f"bench/{deck} has no '{old}' to replace")

@@ -53,7 +53,7 @@ def run_one(folder, card, rate):
     (folder / ".spiceinit").write_text(f"osdi {ROOT / 'build' / 'ew_monitor.osdi'}\n")
     link_image(folder, IMAGE)
     stop = FALL_START + 0.2 / rate + 10e-6
-    deck = (ROOT / "bench" / "model_record.sp").read_text()
+    deck = (ROOT / "bench" / "model_record.sp").read_text().replace("$ROOT", str(ROOT))
     deck = deck.replace(".param fall_rate=1e3", f".param fall_rate={rate:.9g}")
     # The step follows the fall, 5 mV at most, but stays at 5 ns or more: at 2 ns a run at 1 V/us
     # stalled with the logic in d_cosim before the fall began.

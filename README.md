@@ -175,6 +175,6 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | The configurations of the monitor and of the drawn core, the locked limits and the list of open items |
 | `layout/` | The drawing script of ew_core, its kit layer helpers and the renderer of its picture |
-| `model/` | The Verilog-A model of the analog part of the monitor |
+| `model/` | The Verilog-A model of the analog part of the monitor, and the subcircuit that puts it and the logic in place of the analog blocks |
 | `flow/` | The OpenROAD flow script of the logic, its configuration, constraints and report reader |
 | `doc/` | The datasheet and its plots, the design review tables, the design failures, the crossings and the records |
