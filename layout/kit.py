@@ -8,12 +8,15 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "poly_rs": (66, 13), "rpm": (86, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44),
 }
 PINS = {"met1": ((68, 16), (68, 5)), "met2": ((69, 16), (69, 5))}
 
 # rules, um
 CONTACT = 0.17          # licon, mcon
 CONTACT_PITCH = 0.34
+MCON_PITCH = 0.36       # ct.2
 SD = 0.34               # source or drain stripe along the channel, contact centred
 ENDCAP = 0.13           # poly past diffusion (poly.8)
 HEAD = 0.49             # poly past diffusion for a gate contact: 0.235 to pdiff (licon.9), 0.17, 0.08
@@ -23,6 +26,20 @@ WIRE = 0.26             # met1 and met2 width, a via's landing
 TRACK_PITCH = 0.48
 
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14}
+
+# res_high_po heads: a 0.19 by 2.0 contact slot, 0.08 in from the poly's sides and end
+SLOT, SLOT_LENGTH, SLOT_PITCH = 0.19, 2.0, 0.36
+RES_HEAD = SLOT_LENGTH + 0.08
+RES_PSDM = 0.11         # sets the extracted width
+RES_NPC = 0.1
+RPM_SIDE, RPM_END = 0.46, 0.2
+
+# cap_mim_m3_1
+CAPM_PLATE = 0.14       # met3 beyond capm
+CAPM_TOP = 0.195        # met4 inside capm
+CAPM_VIA = 0.26         # via3 inside capm, under met4 by 0.065
+CAPM_CLEAR = 1.34       # any other met3 from capm (Magic's capm.11)
+VIA23, VIA23_PITCH = 0.2, 0.4
 
 # enclosures that neither deck checks
 IMPLANT_OVER_DIFF = 0.125
@@ -43,6 +60,7 @@ class Canvas:
         self.ndiff, self.pdiff = db.Region(), db.Region()
         self.ntap, self.ptap = db.Region(), db.Region()
         self.lvt = db.Region()
+        self.rpoly = db.Region()
         self.labels = []
         self.net = None
         self.routed = defaultdict(db.Region)
@@ -113,6 +131,14 @@ class Canvas:
         else:
             self.licon_row(x0, y0 + trim, x1, y1 - trim, "y")
 
+    def via2(self, x, y):
+        """met2 to met3, on met1 pad and via so that a strap can reach it from the bands."""
+        self.centred("via2", x, y, VIA23, VIA23)
+        self.centred("met2", x, y, 0.4, 0.4)
+        self.centred("met3", x, y, 0.4, 0.4)
+        self.centred("via", x, y, 0.15, 0.15)
+        self.centred("met1", x, y, WIRE, 0.32)
+
     def pin(self, net, layer, x0, y0, x1, y1):
         self.box(layer, x0, y0, x1, y1)
         self.labels.append((net, layer, x0, y0, x1, y1))
@@ -152,7 +178,7 @@ class Canvas:
         def closed(region, gap):
             return region.sized(nm(gap / 2)).sized(-nm(gap / 2))
 
-        p_type = grown(self.pdiff + self.ptap, IMPLANT_OVER_DIFF)
+        p_type = grown(self.pdiff + self.ptap, IMPLANT_OVER_DIFF) + grown(self.rpoly, RES_PSDM)
         n_type = grown(self.ndiff + self.ntap, IMPLANT_OVER_DIFF)
         if not (p_type & n_type).is_empty():
             raise ValueError("n and p diffusions closer than their implant margins")
@@ -173,6 +199,7 @@ class Canvas:
         self.shapes["nwell"] += well
         self.shapes["lvtn"] += lvtn
         self.shapes["npc"] = closed(self.shapes["npc"], 0.27)
+        self.shapes["rpm"] = closed(self.shapes["rpm"], 0.84)
         for name, region in self.shapes.items():
             cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
         for net, layer, x0, y0, x1, y1 in self.labels:
@@ -243,6 +270,92 @@ class Stack:
                 canvas.centred("poly", cx, cy, CONTACT + 0.16, 0.27)
             canvas.poly_contact(cx, cy, "x")
         return (cx, cy)
+
+
+class Resistor:
+    """A straight res_high_po body of width w and body length l, heads at both ends.
+
+    Along "y" the body runs bottom to top from (x, y), along "x" left to right. end[0] and end[1]
+    are the centres of the low and high heads' li and met1 pads, where a strap lands.
+    """
+
+    def __init__(self, canvas, x, y, w, l, along="y"):
+        self.canvas, self.along, self.w, self.l = canvas, along, w, l
+        size = l + 2 * RES_HEAD
+
+        def box(layer, u0, v0, u1, v1):
+            # u runs along the body, v across it
+            if along == "y":
+                return canvas.box(layer, x + v0, y + u0, x + v1, y + u1)
+            return canvas.box(layer, x + u0, y + v0, x + u1, y + v1)
+
+        canvas.rpoly.insert(box("poly", 0, 0, size, w))
+        box("poly_rs", RES_HEAD, 0, RES_HEAD + l, w)
+        box("npc", -RES_NPC, -RES_NPC, size + RES_NPC, w + RES_NPC)
+        box("rpm", -RPM_END, -RPM_SIDE, size + RPM_END, w + RPM_SIDE)
+        slots = max(1, int((w - 0.16 - SLOT) / SLOT_PITCH + 1e-6) + 1)
+        used = SLOT + (slots - 1) * SLOT_PITCH
+        first = w / 2 - used / 2
+        self.end = []
+        for u0 in (0.08, size - 0.08 - SLOT_LENGTH):
+            for k in range(slots):
+                v = first + k * SLOT_PITCH
+                box("licon", u0, v, u0 + SLOT_LENGTH, v + SLOT)
+            box("li", u0 - 0.08, first, u0 + SLOT_LENGTH + 0.08, first + used)
+            middle = w / 2
+            box("met1", u0 - 0.03, middle - WIRE / 2, u0 + SLOT_LENGTH + 0.03, middle + WIRE / 2)
+            # an odd count puts one mcon on the pad's centre, where a strap lands its own
+            count = int((SLOT_LENGTH - CONTACT) / MCON_PITCH) // 2 * 2 + 1
+            start = u0 + SLOT_LENGTH / 2 - (CONTACT + (count - 1) * MCON_PITCH) / 2
+            for k in range(count):
+                box("mcon", start + k * MCON_PITCH, middle - CONTACT / 2,
+                    start + k * MCON_PITCH + CONTACT, middle + CONTACT / 2)
+            centre = u0 + SLOT_LENGTH / 2
+            self.end.append((x + middle, y + centre) if along == "y" else (x + centre, y + middle))
+        self.high = (x + w, y + size) if along == "y" else (x + size, y + w)
+
+
+class Mim:
+    """A cap_mim_m3_1 of w by l from (x, y): capm with its met3 bottom plate and met4 top plate.
+
+    The top plate reaches a met3 island through a met4 strap, and both plates drop to met2 and
+    met1 through vias, so top and bottom are met1 landings like any device contact. side is where
+    the island and the bottom plate's tab lie, "left" or "right".
+    """
+
+    def __init__(self, canvas, x, y, w, l, side="right"):
+        self.canvas = canvas
+        canvas.box("capm", x, y, x + w, y + l)
+        canvas.box("met3", x - CAPM_PLATE, y - CAPM_PLATE, x + w + CAPM_PLATE, y + l + CAPM_PLATE)
+        canvas.box("met4", x + CAPM_TOP, y + CAPM_TOP, x + w - CAPM_TOP, y + l - CAPM_TOP)
+        across = int((w - 2 * CAPM_VIA - VIA23) / VIA23_PITCH + 1e-6) + 1
+        along = int((l - 2 * CAPM_VIA - VIA23) / VIA23_PITCH + 1e-6) + 1
+        x0 = x + w / 2 - (VIA23 + (across - 1) * VIA23_PITCH) / 2
+        y0 = y + l / 2 - (VIA23 + (along - 1) * VIA23_PITCH) / 2
+        for i in range(across):
+            for j in range(along):
+                canvas.box("via3", x0 + i * VIA23_PITCH, y0 + j * VIA23_PITCH,
+                           x0 + i * VIA23_PITCH + VIA23, y0 + j * VIA23_PITCH + VIA23)
+        # bottom plate tab on the chosen side, low; top plate strap on the same side, high
+        middle = y + l / 2
+        if side == "right":
+            edge, out = x + w + CAPM_PLATE, 1
+        else:
+            edge, out = x - CAPM_PLATE, -1
+        tab = edge + out * 0.4
+        canvas.box("met3", edge, y - CAPM_PLATE, tab + out * 0.2, y - CAPM_PLATE + 0.7)
+        canvas.via2(tab, y - CAPM_PLATE + 0.35)
+        self.bottom = (tab, y - CAPM_PLATE + 0.35)
+        island = (x + w if side == "right" else x) + out * (CAPM_CLEAR + 0.35)
+        strap_y = y + l - CAPM_TOP - 0.5
+        inner = x + w - CAPM_TOP if side == "right" else x + CAPM_TOP
+        canvas.box("met4", inner, strap_y, island + out * 0.3, strap_y + 0.5)
+        canvas.centred("met3", island, strap_y + 0.25, 0.6, 1.3)
+        canvas.centred("via3", island, strap_y + 0.25, VIA23, VIA23)
+        canvas.via2(island, strap_y - 0.25)
+        self.top = (island, strap_y - 0.25)
+        self.right = max(x + w + CAPM_PLATE, tab + 0.2, island + 0.3) if side == "right" else x + w + CAPM_PLATE
+        self.left = min(x - CAPM_PLATE, tab - 0.2, island - 0.3) if side == "left" else x - CAPM_PLATE
 
 
 class Band:
