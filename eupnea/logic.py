@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from .measure import crossings, logic_edges
-from .run import ROOT, link_image, run_ngspice
+from .run import ROOT, link_image, run_ngspice, substitute
 from .sweep import code_trace
 from .waves import MeasureError, read_wrdata
 
@@ -113,9 +113,7 @@ def case_card(case):
 def case_deck(case):
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     for old, new in ((".include case.spice", f".include {case.name}.spice"), ("logic.dat", f"{case.name}.dat")):
-        if old not in text:
-            raise MeasureError(f"{DECK.name} has no '{old}'")
-        text = text.replace(old, new)
+        text = substitute(text, old, new, DECK.name)
     return text
 
 

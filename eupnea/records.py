@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from .measure import code_at, ratio_crossing, value_at
-from .run import ROOT, link_image, run_ngspice
+from .run import ROOT, link_image, run_ngspice, substitute
 from .waves import MeasureError, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
@@ -54,11 +54,11 @@ def run_one(folder, card, rate):
     link_image(folder, IMAGE)
     stop = FALL_START + 0.2 / rate + 10e-6
     deck = (ROOT / "bench" / "model_record.sp").read_text().replace("$ROOT", str(ROOT))
-    deck = deck.replace(".param fall_rate=1e3", f".param fall_rate={rate:.9g}")
+    deck = substitute(deck, ".param fall_rate=1e3", f".param fall_rate={rate:.9g}", "bench/model_record.sp")
     # The step follows the fall, 5 mV at most, but stays at 5 ns or more: at 2 ns a run at 1 V/us
     # stalled with the logic in d_cosim before the fall began.
     step = min(20e-9, max(5e-9, 0.005 / rate))
-    deck = deck.replace("tran 5n 290u 0 20n", f"tran 5n {stop:.9g} 0 {step:.3g}")
+    deck = substitute(deck, "tran 5n 290u 0 20n", f"tran 5n {stop:.9g} 0 {step:.3g}", "bench/model_record.sp")
     (folder / "record.sp").write_text(deck)
     run_ngspice(folder, "record.sp", timeout=600)
     return trip_of(read_wrdata(folder / "record.dat", SIGNALS))

@@ -22,15 +22,25 @@ def link_image(folder, image):
     link.symlink_to(source)
 
 
-# An error line, a fatal stop, or the Icarus shim's time reversal, after which d_cosim's logic is stale
-ERRORS = re.compile(r"(?mi)^(?:error|.*fatal|.*time reversal).*$")
+# An error line, a fatal stop, the Icarus shim's time reversal (after which d_cosim's logic is stale),
+# or a parameter that ngspice ignores with only a warning, which would let a misspelt figure vanish
+ERRORS = re.compile(r"(?mi)^(?:error|.*fatal|.*time reversal|.*model issue|.*unrecognized parameter"
+                    r"|.*unknown parameter).*$")
+
+
+def substitute(text, old, new, where):
+    """text with old replaced by new; old must be there, so that an edited deck can't run unchanged."""
+    if old not in text:
+        raise MeasureError(f"{where} has no '{old}' to replace")
+    return text.replace(old, new)
 
 
 def check_log(text, returncode, log):
     """Fail a finished ngspice run whose exit code or output shows an error."""
     errors = ERRORS.findall(text)
     if returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed ({errors[0] if errors else 'exit ' + str(returncode)}); see {log}")
+        shown = "; ".join(line.strip() for line in errors[:3]) if errors else f"exit {returncode}"
+        raise MeasureError(f"ngspice failed ({shown}); see {log}")
 
 
 def run_ngspice(folder, deck, timeout=None):
