@@ -190,6 +190,10 @@ if ($offset0) lt 0
   end
 end
 echo "offset_mv = $offset16"
+echo "offset0_mv = $offset0"
+echo "offset8_mv = $offset8"
+echo "offset24_mv = $offset24"
+echo "offset31_mv = $offset31"
 echo "lsb_mv = $&lsb"
 echo "range_mv = $&range"
 echo "msb_step_mv = $&msb_step"

@@ -57,6 +57,8 @@ def measure(waves):
         "code_error": abs(code - expected),
         "code_margin": min(code, 31 - code),
         "sweep_transitions": transitions(levels),
+        "cmp_at_code0": int(levels[0]),
+        "cmp_at_code31": int(levels[-1]),
     }
 
 

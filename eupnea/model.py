@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from . import monitor
-from .run import ROOT, check_log, link_image, run_ngspice
+from .run import ROOT, check_log, link_image, run_ngspice, substitute
 from .waves import MeasureError, parse_figures, print_figures, read_wrdata
 
 IMAGE = "ew_cal_cosim.vvp"
@@ -55,14 +55,15 @@ def parameters(blocks):
     decision times after a one-code step and after a 5 mV step set tau and v_speed (fit_comparator).
 
     The trim DAC moves one and a half units of offset current from FTAP to FREF when CAL drops, so the
-    offset during the search is not the one that bench/comparator.sp finds through the tap. Only the
-    static code shows it (CMP high at that code, low one code above), and os_cal puts the search's
-    zero in the middle of that code step.
+    offset during the search is not the one that bench/comparator.sp finds through the tap. os_cal is
+    that shift, one and a half measured code steps (lsb_mv, from codes 8 and 24) lower while CAL is
+    high, so the model's search finds its own code and the model bench can hold it against the
+    transistors' code.
     """
     ratio_fall, ratio_rise, i_div = require(blocks["divider"], ["ratio_fall", "ratio_rise", "i_div"], "divider.sp")
-    offset16, msb_step, half_range, code_static, t_decide, iq_core, iq_stage2 = require(
+    offset16, msb_step, half_range, lsb, t_decide, iq_core, iq_stage2 = require(
         blocks["comparator"],
-        ["offset_mv", "msb_step_mv", "range_mv", "code_static", "t_decide_us", "iq_core", "iq_stage2"],
+        ["offset_mv", "msb_step_mv", "range_mv", "lsb_mv", "t_decide_us", "iq_core", "iq_stage2"],
         "comparator.sp")
     vpor_rise, vpor_fall = require(blocks["hold"], ["vpor_rise", "vpor_fall"], "hold.sp")
     assert_ns, release_us, i_hold, i_bias = require(
@@ -70,9 +71,7 @@ def parameters(blocks):
 
     step = half_range / 31.0 * 1e-3
     os0 = (offset16 - 0.5 * msb_step) * 1e-3
-    if not 0 <= code_static <= 31:
-        raise MeasureError(f"comparator.sp found no static code ({code_static:g})")
-    if step <= 0:
+    if step <= 0 or lsb <= 0:
         raise MeasureError(f"the trim range is {2 * half_range:.3g} mV, so the code does not lower CMP")
     if t_decide <= 0 or release_us <= 0 or assert_ns <= 0:
         raise MeasureError("a delay is not positive")
@@ -85,7 +84,7 @@ def parameters(blocks):
         "ratio_rise": ratio_rise,
         "os0": os0,
         "step": step,
-        "os_cal": -(os0 + (2.0 * code_static - 30.0) * step),
+        "os_cal": -1.5 * lsb * 1e-3,
         "v_lin": 0.01 * step,
         "tau": tau,
         "v_speed": v_speed,
@@ -95,6 +94,19 @@ def parameters(blocks):
         "t_release": release_us * 1e-6,
         "iq": (i_div + iq_core + iq_stage2 + i_hold + i_bias) * 1e-6,
     }
+
+
+OFFSET_CODES = (0, 8, 24, 31)
+
+
+def offset_error(params, comparator):
+    """Largest distance, in the model's code steps, between the model's offset and the core's static
+    offset through the tap at codes 0, 8, 24 and 31, where a DAC that bows away from the model's
+    straight line shows."""
+    measured = require(comparator, [f"offset{code}_mv" for code in OFFSET_CODES], "comparator.sp")
+    code_step = 2.0 * params["step"]
+    return max(abs(params["os0"] + (2 * code - 31) * params["step"] - offset * 1e-3) / code_step
+               for code, offset in zip(OFFSET_CODES, measured))
 
 
 def model_card(params, vdd):
@@ -135,9 +147,7 @@ class Folder:
         body = body.replace(".include spice/", f".include {ROOT}/spice/")
         body = body.replace(f"$ROOT/build/{IMAGE}", IMAGE).replace("$ROOT", str(ROOT))
         for old, new in replace:
-            if old not in body:
-                raise MeasureError(f"bench/{deck} has no '{old}' to replace")
-            body = body.replace(old, new)
+            body = substitute(body, old, new, f"bench/{deck}")
         includes = f".include {self.header}\n.include {self.netlist}\n" if cells else ""
         (self.path / name).write_text(f"{lines[0]}\n{includes}{body}\n")
         return name
@@ -195,6 +205,9 @@ def measure(folder, vdd):
     figures["sweep_rises"] = rises
     figures["transistor_vtrip_fall"] = transistor_figures["vtrip_fall"]
     figures["transistor_code"] = transistor_figures["code"]
+    if figures["code"] is not None:
+        figures["code_error"] = abs(figures["code"] - transistor_figures["code"])
+    figures["offset_error_lsb"] = offset_error(params, blocks["comparator"])
     if figures["vtrip_fall"] is not None:
         figures["trip_error"] = abs(figures["vtrip_fall"] - transistor_figures["vtrip_fall"]) * 1e3
     figures.update({

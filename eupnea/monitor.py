@@ -79,6 +79,13 @@ def measure(waves):
     if t_fall is not None and t_rise is not None:
         figures["hysteresis"] = figures["vtrip_rise"] - figures["vtrip_fall"]
 
+    # an early false reset on the droop passes the delay figures, which are negative when reset comes first
+    t_droop = edge_in((DROOP_START, t[-1]), False)
+    if t_droop is None:
+        problems.append("RESET_N does not fall on the droop")
+    else:
+        figures["vdd_droop_assert"] = value_at(t, vdd, t_droop)
+
     if t_fall is not None:
         try:
             # The delay is taken from the supply crossing 50 mV below this part's own falling trip, so

@@ -59,9 +59,14 @@ def static_sweep(waves, start, prefix="xdut."):
 
 
 def static_code(levels):
-    """The code that the search should find: the largest code with CMP high, or 0 when CMP is never high."""
-    high = [code for code, level in enumerate(levels) if level]
-    return max(high) if high else 0
+    """The code that the search should find: the largest code with CMP high.
+
+    A sweep on which CMP never changes has no such code: a comparator stuck at either level, or a
+    trim with no effect, would otherwise give 0 or 31 and pass a code check.
+    """
+    if all(levels) or not any(levels):
+        raise MeasureError(f"CMP stays {'high' if levels[0] else 'low'} over the whole static sweep")
+    return max(code for code, level in enumerate(levels) if level)
 
 
 def transitions(levels):

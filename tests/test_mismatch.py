@@ -11,8 +11,10 @@ SUPPLY = [(0, 0), (10e-6, 1.62), (58e-6, 1.62), (60e-6, 1.58), (120e-6, 1.52), (
 STEP = 4e-6
 
 
-def mismatch_waves(trimmed=1.549, zero=1.557, reset_code=1.5535, searched=19, threshold=19):
-    """A mismatch run with chosen trips on the three falls and a static sweep high up to 'threshold'."""
+def mismatch_waves(trimmed=1.549, zero=1.557, reset_code=1.5535, searched=19, threshold=19, cmp_high=None):
+    """A mismatch run with chosen trips on the three falls and a static sweep high up to 'threshold',
+    or where cmp_high(code) says."""
+    cmp_high = cmp_high or (lambda code: code <= threshold)
     time = np.arange(0, 375e-6, 10e-9)
     vdd = pwl(time, SUPPLY)
     falls = [supply_time(SUPPLY, trimmed, 60e-6, 120e-6), supply_time(SUPPLY, zero, 136e-6, 176e-6),
@@ -24,7 +26,7 @@ def mismatch_waves(trimmed=1.549, zero=1.557, reset_code=1.5535, searched=19, th
     for code in range(32):
         start = mismatch.SWEEP_START + code * STEP
         changes.append((start, code))
-        if (code <= threshold) != level:
+        if cmp_high(code) != level:
             cmp_edges.append(start + 1e-6)
             level = not level
     waves = {
@@ -53,6 +55,19 @@ def test_known_run():
     assert figures["code_static"] == 19
     assert figures["code_margin"] == 12
     assert figures["sweep_transitions"] == 1
+    assert (figures["cmp_at_code0"], figures["cmp_at_code31"]) == (1, 0)
+
+
+def test_reversed_trim_shows_in_the_sweep_direction():
+    figures = mismatch.measure(mismatch_waves(searched=31, cmp_high=lambda code: code >= 12))
+    assert figures["sweep_transitions"] == 1
+    assert (figures["cmp_at_code0"], figures["cmp_at_code31"]) == (0, 1)
+
+
+@pytest.mark.parametrize("stuck", [False, True])
+def test_stuck_comparator_fails(stuck):
+    with pytest.raises(MeasureError, match="stays"):
+        mismatch.measure(mismatch_waves(cmp_high=lambda code: stuck))
 
 
 def test_falls_are_not_mixed_up():

@@ -8,8 +8,9 @@ from eupnea.waves import MeasureError, parse_figures
 # figures as the block decks print them, near the tt run
 BLOCKS = {
     "divider": {"ratio_fall": 0.58064, "ratio_rise": 0.56989, "i_div": 1.5},
-    "comparator": {"offset_mv": 1.2, "msb_step_mv": 0.8, "range_mv": 15.5, "code_static": 16.0,
-                   "t_decide_us": 1.2, "iq_core": 2.0, "iq_stage2": 0.4},
+    "comparator": {"offset_mv": 1.2, "msb_step_mv": 0.8, "range_mv": 15.5, "lsb_mv": 0.96,
+                   "t_decide_us": 1.2, "iq_core": 2.0, "iq_stage2": 0.4, "offset0_mv": -14.7,
+                   "offset8_mv": -7.2, "offset24_mv": 8.4, "offset31_mv": 16.3},
     "hold": {"vpor_rise": 1.38, "vpor_fall": 1.36},
     "release": {"assert_ns": 3.0, "release_us": 1.5, "i_hold": 0.5, "i_bias": 0.6},
     "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
@@ -30,8 +31,8 @@ def test_parameters_known_answer():
     # half a code step: (offset at 31 - offset at 0)/62 with range_mv = (offset 31 - offset 0)/2
     assert params["step"] == pytest.approx(0.5e-3)
     assert params["os0"] == pytest.approx(0.8e-3)
-    # calibration zero in the middle of the step above code 16: offset(16) + os_cal = -step
-    assert params["os0"] + params["os_cal"] + (2 * 16 - 31) * params["step"] == pytest.approx(-params["step"])
+    # one and a half measured code steps lower while CAL is high
+    assert params["os_cal"] == pytest.approx(-1.44e-3)
     # the fitted comparator gives back both decision times
     for overdrive, time in ((2 * params["step"], 1.2e-6), (5e-3, 0.6e-6)):
         delay = math.log(2.0) * params["tau"] / (1 + overdrive / params["v_speed"])
@@ -42,12 +43,33 @@ def test_parameters_known_answer():
     assert params["iq"] == pytest.approx(5.0e-6)
 
 
-def test_static_code_sets_calibration_shift_sign():
-    low = model.parameters(blocks(code_static=10.0))
-    high = model.parameters(blocks(code_static=20.0))
-    # a higher static code means a more negative offset with both inputs on the reference
-    assert low["os_cal"] > high["os_cal"]
-    assert low["os_cal"] - high["os_cal"] == pytest.approx(20 * 0.5e-3)
+def test_calibration_shift_follows_the_measured_step():
+    small = model.parameters(blocks(lsb_mv=0.8))
+    large = model.parameters(blocks(lsb_mv=1.2))
+    assert small["os_cal"] < 0 and large["os_cal"] < small["os_cal"]
+    assert small["os_cal"] - large["os_cal"] == pytest.approx(1.5 * 0.4e-3)
+
+
+def test_offset_error_known_answer():
+    # os0 0.8 mV, half step 0.5 mV: the model gives -14.7, -6.7, 9.3 and 16.3 mV at codes 0, 8, 24, 31
+    comparator = blocks()["comparator"]
+    params = model.parameters(blocks())
+    assert model.offset_error(params, comparator) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("code,shift", [(0, -2.0), (31, 2.0), (8, 1.5), (24, -1.2)])
+def test_offset_error_takes_the_worst_code_either_sign(code, shift):
+    comparator = dict(blocks()["comparator"], offset8_mv=-6.7, offset24_mv=9.3)
+    comparator[f"offset{code}_mv"] += shift
+    params = model.parameters(blocks())
+    assert model.offset_error(params, comparator) == pytest.approx(abs(shift) / 1.0)
+
+
+def test_offset_error_needs_every_code():
+    comparator = blocks()["comparator"]
+    del comparator["offset24_mv"]
+    with pytest.raises(MeasureError, match="offset24_mv"):
+        model.offset_error(model.parameters(blocks()), comparator)
 
 
 def test_fit_in_either_order_of_edges():
@@ -85,8 +107,8 @@ def test_swapped_por_thresholds_fail():
 
 def test_missing_figure_fails():
     missing = blocks()
-    del missing["comparator"]["code_static"]
-    with pytest.raises(MeasureError, match="code_static"):
+    del missing["comparator"]["lsb_mv"]
+    with pytest.raises(MeasureError, match="lsb_mv"):
         model.parameters(missing)
 
 

@@ -27,6 +27,25 @@ def test_reset_delay_sign():
     assert early["trip_delay"] == pytest.approx(0.2, abs=0.02)
 
 
+def test_supply_at_reset_on_the_droop():
+    # the droop falls from 1.8 V at 335 us at 0.1 V/us, and the trip at 1.548 V lies 2.52 us into it
+    normal, _ = monitor.measure(monitor_waves(droop_lag=0.3e-6))
+    early, _ = monitor.measure(monitor_waves(droop_lag=-2.5e-6))
+    late, _ = monitor.measure(monitor_waves(droop_lag=2.0e-6))
+    assert normal["vdd_droop_assert"] == pytest.approx(1.518, abs=1e-3)
+    assert early["vdd_droop_assert"] == pytest.approx(1.798, abs=1e-3)
+    assert late["vdd_droop_assert"] == pytest.approx(1.400, abs=2e-3)
+
+
+def test_no_reset_on_the_droop_is_a_problem():
+    waves = monitor_waves()
+    time = waves["time"]
+    waves["v(reset_n)"] = np.where(time > 335e-6, waves["v(vdd)"], waves["v(reset_n)"])
+    figures, problems = monitor.measure(waves)
+    assert "vdd_droop_assert" not in figures
+    assert any("droop" in problem for problem in problems)
+
+
 def test_cycles_from_por_to_done():
     # POR_N at 6.9 us, CAL_DONE at 44.0 us: clock rises at 7.5, 8.5, ... 43.5 us
     figures, _ = monitor.measure(monitor_waves(por=6.9e-6, done=44.0e-6))

@@ -10,8 +10,11 @@ STEP = 4e-6
 SWEEP = cal.SWEEP_START
 
 
-def sweep_waves(threshold=19, searched=19, step=STEP, skip=None, cmp_lag=1e-6, vdd=1.62):
-    """A cal run: search ends at 'searched', then codes 0..31 from the sweep start, CMP high up to threshold."""
+def sweep_waves(threshold=19, searched=19, step=STEP, skip=None, cmp_lag=1e-6, vdd=1.62, cmp_high=None):
+    """A cal run: search ends at 'searched', then codes 0..31 from the sweep start, CMP high up to threshold.
+
+    cmp_high, a function of the code, replaces that rule (a reversed or stuck comparator)."""
+    cmp_high = cmp_high or (lambda code: code <= threshold)
     time = np.arange(0, 200e-6, 10e-9)
     supply = np.where(time < 10e-6, time / 10e-6 * vdd, vdd)
     changes = [(0, 16), (40e-6, searched)]
@@ -21,7 +24,7 @@ def sweep_waves(threshold=19, searched=19, step=STEP, skip=None, cmp_lag=1e-6, v
     for index, code in enumerate(codes):
         start = SWEEP + index * step
         changes.append((start, code))
-        wanted = code <= threshold
+        wanted = cmp_high(code)
         if wanted != level:
             cmp_edges.append(start + cmp_lag)
             level = wanted
@@ -45,9 +48,29 @@ def test_static_code(threshold):
     assert transitions(levels) == 1
 
 
-def test_static_code_when_never_high():
-    assert static_code([False] * 32) == 0
-    assert static_code([True] * 32) == 31
+@pytest.mark.parametrize("level", [False, True])
+def test_static_code_fails_when_cmp_never_changes(level):
+    with pytest.raises(MeasureError, match="stays"):
+        static_code([level] * 32)
+
+
+@pytest.mark.parametrize("stuck", [False, True])
+def test_stuck_comparator_fails_the_cal_measurement(stuck):
+    with pytest.raises(MeasureError, match="stays " + ("high" if stuck else "low")):
+        cal.measure(sweep_waves(cmp_high=lambda code: stuck))
+
+
+def test_reversed_trim_shows_in_the_sweep_direction():
+    # a reversed trim changes CMP once too, from low to high, and its search ends at 31
+    figures = cal.measure(sweep_waves(searched=31, cmp_high=lambda code: code >= 12))
+    assert figures["sweep_transitions"] == 1
+    assert (figures["cmp_at_code0"], figures["cmp_at_code31"]) == (0, 1)
+    assert figures["code_error"] == 0
+
+
+def test_sweep_direction_of_a_working_trim():
+    figures = cal.measure(sweep_waves(threshold=12, searched=12))
+    assert (figures["cmp_at_code0"], figures["cmp_at_code31"]) == (1, 0)
 
 
 def test_nonmonotonic_sweep_counts_transitions():
