@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CONTACT, ENDCAP, HEAD, SD, TAP, TRACK_PITCH, WIRE, Band, Canvas, Stack,  # noqa: E402
                  Wiring, contact, drop, edge_pin, spine, stacked, strap, wire)
 
-OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ew_core.gds")
 canvas = Canvas()
 wiring = Wiring(canvas)
 connect = wiring.connect
@@ -144,19 +143,22 @@ canvas.pin("VSS", "met1", ring_left, ring_bottom + TAP / 2 - 0.2, ring_left + 1.
 array_band = Band(ring_top + TAP + 0.6,
                   ["BIT0", "BIT1", "BIT2", "BIT3", "BIT4", "OFFSET", "UNIT", "MIRROR", "VBN",
                    "TAIL", "SINK_TAP", "SINK_REF", "DIODE", "VSS"])
+# FTAP and FREF run side by side with an empty slot below, so each has only the other as neighbour
 local_band = Band(array_band.top + 0.5,
-                  ["VCN BIT4", "VTAP BIT3", "VREF BIT2", "GATE_TAP BIT1", "GATE_REF BIT0", "OFFSET",
+                  ["VCN BIT4", "VTAP BIT3", "VREF BIT2", "GATE_TAP BIT1", "GATE_REF BIT0", "OFFSET", "",
                    "FTAP", "FREF"])
 left_rail = local_band.top + 0.35
 n_row = left_rail + TAP + 0.85
 # The switches' gate nets need two CAL and two VSS tracks here, so that no strap from the NMOS
 # stack below meets one from the PMOS stack above.
 zone_band = Band(n_row + 1.5 + 0.5,
-                 ["OUT", "VSS@2 D0", "VDD D1", "VSS D2", "CAL@2 D3", "CAL_B D4", "CAL"])
+                 ["OUT", "VSS@2 D0", "VDD D1", "VSS D2", "CAL@2 D3", "CAL_B D4", "CAL CAL@3"])
 p_row = zone_band.top + 0.65
 left_well_tap = p_row + 2.0 + 0.85
+# CAL reaches the offset slice on the lowest track here, more than 2 um above the input pair, so
+# that no logic edge couples into the pair's gates or drains. FTAP and FREF sit between empty slots.
 pmos_band = Band(left_well_tap + TAP + 0.45,
-                 ["VDD", "VCP", "GATE_TAP", "GATE_REF", "FTAP", "FREF", "MIRROR", "UNIT", "VBP"])
+                 ["CAL", "VDD", "VCP", "GATE_TAP", "GATE_REF", "", "FTAP", "FREF", "", "MIRROR", "UNIT", "VBP"])
 
 # Cascodes
 # Each pair side by side, PMOS on FTAP and FREF over NMOS on SINK_TAP and SINK_REF, with DIODE and
@@ -198,18 +200,24 @@ PAIR_X = 13.6
 pair_lower = local_band.top + 3.0
 pair_upper = pair_lower + 2.8
 pair = {}
+pair_dummies = []
 for row, y, side in (("lower", pair_lower, "low"), ("upper", pair_upper, "high")):
     x = PAIR_X + TAP + 0.27
     left_dummy = Stack(canvas, "n", x, y, 2.0, [1.0], heads=[side])
     pair[row] = Stack(canvas, "n", left_dummy.high[0] + 0.27, y, 2.0, [1.0] * 4, heads=[side] * 4)
     right_dummy = Stack(canvas, "n", pair[row].high[0] + 0.27, y, 2.0, [1.0], heads=[side])
+    pair_dummies += [left_dummy, right_dummy]
     for dummy, tap_x in ((left_dummy, PAIR_X), (right_dummy, right_dummy.high[0] + 0.27)):
         head_y = dummy.head[0][1]
         canvas.li(min(tap_x, dummy.low[0]), min(y + 0.2, head_y - 0.18),
                   max(tap_x + TAP, dummy.high[0]), max(y + 1.8, head_y + 0.18))
 pair_right = pair["upper"].high[0] + 0.27 + 1.68 + 0.27
+# closed ring, clear of the gate contacts above and below the rows
+ring_low, ring_high = pair_lower - 0.75 - TAP, pair_upper + 2.0 + 0.75
+canvas.tap("p", PAIR_X, ring_low, pair_right + TAP, ring_low + TAP)
+canvas.tap("p", PAIR_X, ring_high, pair_right + TAP, ring_high + TAP)
 for x in (PAIR_X, pair_right):
-    canvas.tap("p", x, pair_lower, x + TAP, pair_upper + 2.0)
+    canvas.tap("p", x, ring_low, x + TAP, ring_high + TAP, trim=TAP + 0.2)
 
 # Steering and bit inverters
 # A slice a bit: the steering pair (FREF, D, BIT, D_B, FTAP) and above the zone band the bit's
@@ -244,14 +252,16 @@ for k in range(len(SLICES)):
 
 # PMOS row
 # Matching: the folding sources in T R R T order five times (T on FTAP, R on FREF), so both halves
-# share one centroid, then the DAC mirror as diode, output, diode, and a dummy at each end. All
-# W=2 L=4, sources up to the well tap, drains down to the PMOS band.
-PMOS = (["dummy"] + "fold_tap fold_ref fold_ref fold_tap".split() * 5
-        + ["mirror_diode", "mirror_out", "mirror_diode", "dummy"])
+# share one centroid, closed at both ends by a dummy at the same pitch, then the DAC mirror as diode,
+# output, diode, and a last dummy. All W=2 L=4, sources up to the well tap, drains down to the PMOS
+# band. The folding row's dummies share its VBP gate, because a gate of their own would need a
+# wider gap than the row's pitch. They are in the schematic, drain and source on VDD.
+PMOS = (["fold_dummy"] + "fold_tap fold_ref fold_ref fold_tap".split() * 5
+        + ["fold_dummy", "mirror_diode", "mirror_out", "mirror_diode", "dummy"])
 PMOS_DRAIN = {"fold_tap": "FTAP", "fold_ref": "FREF", "mirror_diode": "MIRROR", "mirror_out": "UNIT"}
-assert [PMOS.count(k) for k in ("fold_tap", "fold_ref", "mirror_diode", "mirror_out")] == [10, 10, 2, 1]
-PMOS_BARS = [(0, 0, "VDD", "low"), (1, 20, "VBP", "low"), (21, 23, "MIRROR", "low"), (24, 24, "VDD", "high")]
-PMOS_GAPS = {0: 0.85, 20: 0.85, 23: 0.47}
+assert [PMOS.count(k) for k in ("fold_tap", "fold_ref", "mirror_diode", "mirror_out", "fold_dummy")] == [10, 10, 2, 1, 2]
+PMOS_BARS = [(0, 21, "VBP", "low"), (22, 24, "MIRROR", "low"), (25, 25, "VDD", "high")]
+PMOS_GAPS = {21: 0.85, 24: 0.47}
 PMOS_W = 2.0
 pmos_row = pmos_band.top + 0.5
 pmos_columns = []
@@ -277,9 +287,11 @@ for first, last, net, side in PMOS_BARS:
 # VDD in li: sources, dummies, their gate contacts, well tap
 canvas.li(pmos_columns[0] - 0.015, pmos[0].sd[1][1] - CONTACT / 2, pmos_columns[-1] + PMOS_W + 0.015,
           well_tap + 0.2)
-for c in (0, len(PMOS) - 1):
-    canvas.li(pmos_columns[c] - 0.015, pmos[c].sd[0][1] - CONTACT / 2, pmos_columns[c] + PMOS_W + 0.015,
-              pmos[c].sd[1][1])
+# drain to source across each dummy, kept clear of the VBP gate contact beside the first one
+for c, name in enumerate(PMOS):
+    if name.endswith("dummy"):
+        canvas.li(pmos_columns[c] + 0.25, pmos[c].sd[0][1] - CONTACT / 2, pmos_columns[c] + PMOS_W - 0.25,
+                  pmos[c].sd[1][1])
 for x, y in pmos_contacts.pop("VDD"):
     canvas.li(x - CONTACT / 2, y, x + CONTACT / 2, well_tap + 0.2)
     column = pmos_columns[0] if x < pmos_columns[0] else pmos_columns[-1] + PMOS_W
@@ -355,9 +367,11 @@ for k, net in enumerate(["VTAP", "GATE_TAP", "VREF", "GATE_REF", "VREF"]):
 connect("VTAP", edge_pin(local_band, "left"))
 connect("VREF", edge_pin(local_band, "left"))
 
-# input pair, its two bands joined on its left
+# input pair, its two bands joined on its left, with CAL's climb to the PMOS band beside them
 for k, net in enumerate(["FTAP", "FREF", "GATE_TAP", "GATE_REF"]):
-    connect(net, spine(pmos[4].sd[0][0] + k * TRACK_PITCH, local_band, pmos_band))
+    connect(net, spine(pmos[4].sd[0][0] + (k + 1) * TRACK_PITCH, local_band, pmos_band))
+CAL_CLIMB_X = pmos[4].sd[0][0]
+connect("CAL", spine(CAL_CLIMB_X, zone_band, pmos_band))
 upper, lower = pair["upper"], pair["lower"]
 # upper row ABBA: outer drains on FTAP, middle drain on FREF
 connect("FTAP", strap(top(upper, 0), pmos_band), strap(top(upper, 4), pmos_band))
@@ -388,9 +402,13 @@ for name, stack, inverter in zip(SLICES, steering, inverters):
     connect(first, strap(stack.sd[0], local_band))
     connect(source, strap(stack.sd[1], local_band))
     connect(last, strap(stack.sd[2], local_band))
-    connect(control, strap(stack.head[0], zone_band), strap(inverter["in"], zone_band))
-    if control != "CAL":
-        connect(control, edge_pin(zone_band, "right"))
+    if control == "CAL":
+        # the offset slice takes CAL from the PMOS band, down a spine over its own straps
+        connect("CAL", strap(stack.head[0], zone_band, track="CAL@3"), strap(inverter["in"], zone_band, track="CAL@3"),
+                spine(stack.head[0][0], zone_band, pmos_band, "CAL@3", "CAL"))
+    else:
+        connect(control, strap(stack.head[0], zone_band), strap(inverter["in"], zone_band),
+                edge_pin(zone_band, "right"))
     x, y = stack.head[1]
     connect(complement, contact(inverter["out"]), contact(stack.head[1]),
             wire("met1", x - WIRE / 2, y, x + WIRE / 2, inverter["out"][1]))
@@ -400,18 +418,21 @@ connect("VDD", strap((slice_end + 0.1, inverter_tap + TAP / 2), pmos_band))
 # PMOS row; a drain strap may slide along its 2 um contact, here onto the pair's FREF strap below
 PMOS_SHIFT = {7: 0.34}
 for c, name in enumerate(PMOS):
-    if name != "dummy":
+    if not name.endswith("dummy"):
         connect(PMOS_DRAIN[name], strap(pmos[c].sd[0], pmos_band, dx=PMOS_SHIFT.get(c, 0.0)))
 for net, points in pmos_contacts.items():
     connect(net, *(strap(point, pmos_band) for point in points))
 connect("VBP", edge_pin(pmos_band, "left"))
-connect("VDD", drop((0.9, well_tap + TAP / 2), pmos_band))
+connect("VDD", drop((width - 0.9, well_tap + TAP / 2), pmos_band))
 
 wiring.draw(0.0, width)
 canvas.check_routing()
 layout = db.Layout()
 layout.dbu = 0.001
 canvas.finish(layout, layout.create_cell("ew_core"))
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
-print(f"ew_core: {width:.2f} by {height:.2f} um")
+
+if __name__ == "__main__":
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ew_core.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    print(f"ew_core: {width:.2f} by {height:.2f} um")

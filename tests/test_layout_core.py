@@ -1,0 +1,114 @@
+"""Matching of the drawn core, computed from the drawing script's own placement."""
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ew_core.py"
+
+
+@pytest.fixture(scope="module")
+def core():
+    spec = importlib.util.spec_from_file_location("ew_core_layout", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def centre(box):
+    x0, y0, x1, y1 = box
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def centroid(points):
+    points = list(points)
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def region(*boxes):
+    result = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        result.insert(db.Box(*(round(v * 1000) for v in (x0, y0, x1, y1))))
+    return result
+
+
+def test_input_pair_is_common_centroid(core):
+    upper, lower = core.pair["upper"], core.pair["lower"]
+    tap = [centre(upper.gate[k]) for k in (0, 3)] + [centre(lower.gate[k]) for k in (1, 2)]
+    ref = [centre(upper.gate[k]) for k in (1, 2)] + [centre(lower.gate[k]) for k in (0, 3)]
+    assert centroid(tap) == pytest.approx(centroid(ref), abs=1e-6)
+
+
+def test_input_pair_rows_end_in_dummies_at_the_finger_pitch(core):
+    for row in ("lower", "upper"):
+        fingers = core.pair[row]
+        left = [d for d in core.pair_dummies if d.low[1] == fingers.low[1] and d.high[0] < fingers.low[0]]
+        right = [d for d in core.pair_dummies if d.low[1] == fingers.low[1] and d.low[0] > fingers.high[0]]
+        assert len(left) == len(right) == 1
+        assert fingers.low[0] - left[0].high[0] == pytest.approx(right[0].low[0] - fingers.high[0])
+
+
+def test_input_pair_sits_in_a_closed_tap_ring(core):
+    pair = region(*(stack.low + stack.high for stack in [core.pair["upper"], core.pair["lower"], *core.pair_dummies]))
+    ring = core.canvas.ptap.merged()
+    assert not ring.holes().is_empty()
+    assert (pair - ring.holes()).is_empty()
+
+
+def test_cal_keeps_2um_from_the_input_pair(core):
+    pair = region(*(stack.low + stack.high for stack in [core.pair["upper"], core.pair["lower"], *core.pair_dummies]))
+    cal = db.Region()
+    for (layer, net), shapes in core.canvas.routed.items():
+        if net == "CAL":
+            cal += shapes
+    assert not cal.is_empty()
+    assert (cal.sized(2000 - 1) & pair).is_empty()
+
+
+def test_folding_halves_share_a_centroid_between_dummies(core):
+    columns = {name: [core.pmos_columns[c] for c, each in enumerate(core.PMOS) if each == name]
+               for name in ("fold_tap", "fold_ref")}
+    assert sum(columns["fold_tap"]) / 10 == pytest.approx(sum(columns["fold_ref"]) / 10, abs=1e-6)
+    folds = [c for c, each in enumerate(core.PMOS) if each.startswith("fold_") and not each.endswith("dummy")]
+    first, last = min(folds), max(folds)
+    assert core.PMOS[first - 1] == core.PMOS[last + 1] == "fold_dummy"
+    pitch = core.pmos_columns[first + 1] - core.pmos_columns[first]
+    assert core.pmos_columns[first] - core.pmos_columns[first - 1] == pytest.approx(pitch)
+    assert core.pmos_columns[last + 1] - core.pmos_columns[last] == pytest.approx(pitch)
+
+
+def unit_points(core, kind):
+    lower_y = sum(core.lower_gate) / 2
+    upper_y = sum(core.upper_gate) / 2
+    width = core.UNIT_W
+    return ([(core.columns[c] + width / 2, lower_y) for c, each in enumerate(core.LOWER) if each == kind]
+            + [(core.columns[c] + width / 2, upper_y) for c, each in enumerate(core.UPPER) if each == kind])
+
+
+def test_mirror_halves_share_a_centroid(core):
+    tap, ref = unit_points(core, "mirror_tap"), unit_points(core, "mirror_ref")
+    assert len(tap) == len(ref) == 4
+    assert centroid(tap) == pytest.approx(centroid(ref), abs=1e-6)
+
+
+@pytest.mark.parametrize("bit", ["b4", "b3", "b2"])
+def test_upper_dac_bits_centre_on_the_diodes(core, bit):
+    assert centroid(unit_points(core, bit)) == pytest.approx(centroid(unit_points(core, "diode")), abs=1e-6)
+
+
+def test_unit_array_ends_in_dummies(core):
+    assert core.UPPER[0] == core.UPPER[-1] == "dummy"
+    assert core.LOWER[0] == core.LOWER[-1] == "dummy"
+
+
+def test_ftap_and_fref_have_only_each_other_as_neighbours(core):
+    met2 = {net: shapes.merged() for (layer, net), shapes in core.canvas.routed.items() if layer == "met2"}
+    others = db.Region()
+    for net, shapes in met2.items():
+        if net not in ("FTAP", "FREF"):
+            others += shapes
+    for net in ("FTAP", "FREF"):
+        # one empty track pitch on each side, less the wire
+        assert (met2[net].sized(500) & others).is_empty(), net
