@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-from kit import TAP, WIRE, Band, Canvas, Stack, Wiring, strap  # noqa: E402
+from kit import RES_HEAD, TAP, WIRE, Band, Canvas, Mim, Resistor, Stack, Wiring, strap  # noqa: E402
 
 
 def finished(canvas):
@@ -62,3 +62,46 @@ def test_straps_apart_pass():
     wiring.connect("B", strap((1.6, 0.5), band))
     wiring.draw(0.0, 5.0)
     canvas.check_routing()
+
+
+@pytest.mark.parametrize("width,slots", [(0.35, 1), (1.0, 2), (1.41, 3)])
+def test_resistor_body_implants_and_heads(width, slots):
+    canvas = Canvas()
+    unit = Resistor(canvas, 1.0, 1.0, width, 20.0)
+    layout, cell = finished(canvas)
+    poly = layer(layout, cell, 66, 20)
+    body = layer(layout, cell, 66, 13)
+    # poly_rs sets the extracted length: exactly l, between the heads
+    assert body.bbox().height() == 20000 and body.bbox().width() == round(width * 1000)
+    assert poly.bbox().height() == round((20.0 + 2 * RES_HEAD) * 1000)
+    # psdm sets the extracted width, npc opens the contacts, rpm marks the high-resistance poly
+    assert (poly.sized(110) - layer(layout, cell, 94, 20)).is_empty()
+    assert (poly.sized(100) - layer(layout, cell, 95, 20)).is_empty()
+    rpm = layer(layout, cell, 86, 20).bbox()
+    assert rpm.width() >= max(1270, round(width * 1000) + 920) and rpm.height() == poly.bbox().height() + 400
+    # one slot row across the width at each head, outside the body
+    licon = layer(layout, cell, 66, 44)
+    assert licon.count() == 2 * slots
+    assert (licon & body).is_empty()
+    assert unit.end[0][1] < body.bbox().bottom / 1000 < body.bbox().top / 1000 < unit.end[1][1]
+
+
+def test_mim_plates_and_clearance():
+    canvas = Canvas()
+    cap = Mim(canvas, 2.0, 2.0, 8.0, 6.0)
+    layout, cell = finished(canvas)
+    capm = layer(layout, cell, 89, 44)
+    assert capm.area() == 8000 * 6000
+    met3 = layer(layout, cell, 70, 20)
+    plate = met3.interacting(capm)
+    assert (capm.sized(140) - plate).is_empty()
+    assert (layer(layout, cell, 70, 44) & capm - capm.sized(-140)).is_empty()
+    # met4 fills capm to 0.195 um of its edge, and leaves it only as the strap to the island
+    met4 = layer(layout, cell, 71, 20)
+    assert (capm.sized(-195) - met4).is_empty()
+    assert (met4 & capm - capm.sized(-195)).area() <= 500 * 195
+    # the island that takes the top plate down keeps Magic's 1.34 um from capm
+    island = met3.not_interacting(capm)
+    assert not island.is_empty()
+    assert (island & capm.sized(1340 - 1)).is_empty()
+    assert cap.top[0] > 10.0 and cap.bottom[0] > 10.0
