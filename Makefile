@@ -2,7 +2,9 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
-CONFIGS := signoff/eupnea.toml signoff/ew_core.toml
+DRAWN := ew_core ew_divider
+CONFIGS := signoff/eupnea.toml $(DRAWN:%=signoff/%.toml)
+GDS := $(DRAWN:%=build/gds/%.gds)
 RTL := rtl/ew_cal.sv
 COSIM := bench/cosim
 
@@ -14,7 +16,7 @@ IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_m
 # Python packages that the measurements, the plots, the layout script and their tests import
 PACKAGES := "pytest>=7" "numpy>=1.24" "klayout>=0.28" "matplotlib>=3.6"
 
-all: $(IMAGES) build/gds/ew_core.gds build/ew_monitor.osdi
+all: $(IMAGES) $(GDS) build/ew_monitor.osdi
 
 build:
 	mkdir -p build
@@ -80,16 +82,16 @@ crossings: all deps
 		cat build/crossings/$$bench.log; \
 	done; exit $$status
 
-# Drawn core
+# Drawn blocks; each script reads its sizes from the block's netlist
 .PHONY: layout layout-png
-layout: build/gds/ew_core.gds
+layout: $(GDS)
 
-build/gds/ew_core.gds: layout/ew_core.py layout/kit.py
-	$(PYTHON) layout/ew_core.py $@
+build/gds/%.gds: layout/%.py layout/kit.py spice/%.spice
+	$(PYTHON) layout/$*.py $@
 
-layout-png: doc/ew_core_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/ew_core_layout.png: build/gds/ew_core.gds layout/render.py
+doc/%_layout.png: build/gds/%.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
 
 # Stock OpenROAD flow on the logic; signoff runs the same script as its flow bench
