@@ -2,7 +2,7 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
-DRAWN := ew_core ew_divider
+DRAWN := ew_core ew_divider ew_stage2 ew_bias
 CONFIGS := signoff/eupnea.toml $(DRAWN:%=signoff/%.toml)
 GDS := $(DRAWN:%=build/gds/%.gds)
 RTL := rtl/ew_cal.sv

@@ -44,8 +44,6 @@ XMRATIO16 VBN VBP DEGEN DEGEN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd
 XRDEGEN1 VDD DEGEN1 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRDEGEN2 DEGEN1 DEGEN2 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRDEGEN3 DEGEN2 DEGEN VSS sky130_fd_pr__res_high_po w=0.35 l=204
-
-Xwires VSS VBN VBP DEGEN ew_bias_loop_wires
 .ends ew_bias_loop
 
 * start-up
@@ -63,7 +61,6 @@ XMDETECT KICK START VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.
 XMSENSE KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, a running loop holds KICK down
 XMKICK VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLIFT VDD KICK VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xwires VSS START KICK ew_bias_start_wires
 .ends ew_bias_start
 
 * cascode gate voltages
@@ -103,25 +100,4 @@ XRHEAD11 HEAD10 HEAD11 VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XRHEAD12 HEAD11 HEAD VSS sky130_fd_pr__res_high_po w=0.35 l=204
 XMCASC_P VCP VCP HEAD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSINK VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-Xwires VSS VCN VCP FOOT HEAD ew_bias_cascode_wires
 .ends ew_bias_cascode
-
-* estimated wire loads
-.subckt ew_bias_loop_wires VSS VBN VBP DEGEN
-CVBN VBN VSS 5f
-CVBP VBP VSS 5f
-CDEGEN DEGEN VSS 5f
-.ends ew_bias_loop_wires
-
-.subckt ew_bias_start_wires VSS START KICK
-CSTART START VSS 2f
-CKICK KICK VSS 2f
-.ends ew_bias_start_wires
-
-.subckt ew_bias_cascode_wires VSS VCN VCP FOOT HEAD
-CVCN VCN VSS 3f
-CVCP VCP VSS 3f
-CFOOT FOOT VSS 3f
-CHEAD HEAD VSS 3f
-.ends ew_bias_cascode_wires

@@ -12,13 +12,4 @@ Xload2 STAGE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58
 * Long channels limit the crowbar current while the stage output rests near mid-supply.
 Xbuffer_p CMP STAGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xbuffer_n CMP STAGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-Xwires VSS IN STAGE CMP ew_stage2_wires
 .ends ew_stage2
-
-* estimated wire loads
-.subckt ew_stage2_wires VSS IN STAGE CMP
-Cin IN VSS 1f
-Cstage STAGE VSS 1f
-Ccmp CMP VSS 1.5f
-.ends ew_stage2_wires
