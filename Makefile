@@ -2,7 +2,7 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
-DRAWN := ew_core ew_divider ew_stage2 ew_bias
+DRAWN := ew_core ew_divider ew_stage2 ew_bias ew_hold
 CONFIGS := signoff/eupnea.toml $(DRAWN:%=signoff/%.toml)
 GDS := $(DRAWN:%=build/gds/%.gds)
 RTL := rtl/ew_cal.sv
@@ -126,3 +126,10 @@ plots: deps
 .PHONY: lateref
 lateref: deps all
 	signoff sim bench/lateref.toml lateref --corner ss_cold -j 4 --out build/lateref
+
+# Ratio spread of the divider alone over the 30 mismatch samples at ss_cold, drawn and schematic,
+# run outside CI
+.PHONY: divider-mismatch
+divider-mismatch: all
+	signoff sim signoff/eupnea.toml divider --corner ss_cold --samples 30 --seed 4242 -j 2 --out build/records/divider_extracted
+	signoff sim signoff/eupnea.toml divider --corner ss_cold --samples 30 --seed 4242 -j 2 --schematic --out build/records/divider_schematic

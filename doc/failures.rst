@@ -165,6 +165,10 @@ CAL drops (the fix for the low calibrated trip above). The search sees an offset
 than the tap does. The model now has ``os_cal``, the offset shift while CAL is high, set from the
 static code of the same comparator run so that the search's zero lies in the middle of that code's
 step. The model then found code 16 at all three corners, 0.30 to 0.47 mV from the transistors.
+That made the model's code agree with the transistors' by construction, so ``os_cal`` is now one
+and a half measured code steps (``lsb_mv`` of ``bench/comparator.sp``, from codes 8 and 24) and the
+model finds its own code. At tt it found 16, as the transistors did, and tripped 0.058 mV from them
+(``signoff sim signoff/eupnea.toml model --corner tt``, ew_core extracted).
 
 Comparator transfer and decision time in the model
 --------------------------------------------------
@@ -192,3 +196,31 @@ The fall-rate record ran the model with ew_cal in d_cosim and a maximum step of 
 fall rate. At 1 V/us that is 2 ns, and the run stopped advancing at 58 us, before the fall began.
 With 5 ns it finished in under a second. ``eupnea/records.py`` keeps the step at 5 ns or more and
 stops a run that takes longer than 10 minutes, which then counts as a failed record.
+
+Static code of a stuck comparator
+---------------------------------
+
+The static sweep's expected code was the largest code with CMP high, or 0 when CMP was never high.
+A comparator stuck low then gave a static code of 0, and a search that also ended at 0 passed
+``cal_code`` with no error. A reversed trim changes CMP once, from low to high, and passed the
+one-change rows with the search and the sweep both at 31. The static code now fails when CMP never
+changes, and rows hold CMP high at code 0 and low at code 31 of every sweep.
+
+Bias start-up slowed by the drawn bias lines
+--------------------------------------------
+
+The first drawing of ew_bias ran VBN and VBP on neighbouring metal-2 tracks for 80 to 130 um. The
+extraction gave each line about 80 fF, 35 fF of it to the other, against the 5 fF estimate of the
+schematic, and the loop came up later on a 10 us ramp. ``bias_start`` read 1.2486 V at tt and
+1.353 V at ss_cold against 1.1515 and 1.211 V on the schematic, less than 0.1 V inside the 1.45 V
+limit (``signoff run signoff/ew_bias.toml`` and ``signoff sim signoff/ew_bias.toml startup
+--schematic``). Each part's band now leaves an empty track between every two nets, which brings
+VBN and VBP down to about 62 fF each and ``bias_start`` to 1.159 V at tt and 1.315 V at ss_cold. A
+more compact ratio strip would shorten the lines further.
+
+Divider mux tap too close to the string's ring
+----------------------------------------------
+
+The first divider drawing let the mux's substrate strip overlap the right side of the string's
+ring, and the two rows of contacts came closer than 0.17 um (licon.2 in both decks). The strip's
+contacts now stop 0.54 um short of its ends, and the two taps still merge.

@@ -108,9 +108,6 @@ XMN12A TAP_RISE RESET_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as
 XMN12B TAP_RISE WAIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP13 TAP_FALL TAP_RISE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ divider mux and inverter
 XMN13 TAP_FALL TAP_RISE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-Xwires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N POR_N RESET_B RESET_N
-+ TAP_FALL RDELAY RELEASE_N ew_hold_wires
 .ends ew_hold
 
 * charge RAMP from a copy current while GO_N is low, Schmitt trigger for one clean edge
@@ -126,24 +123,3 @@ XMNA SCHMITT_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.1
 XMNB OUT_N RAMP SCHMITT_N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNC SCHMITT_N OUT_N VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits the crossover current
 .ends ew_hold_ramp
-
-.subckt ew_hold_wires VSS VBP CMP CAL_DONE WAIT COPY REPLICA SENSE BIAS_SENSE DELAY BIAS_OK BIAS_OK_N
-+ POR_N RESET_B RESET_N TAP_FALL RDELAY RELEASE_N
-C1 VBP VSS 2f
-C2 CMP VSS 2f
-C3 CAL_DONE VSS 2f
-C4 WAIT VSS 2f
-C5 COPY VSS 2f
-C6 REPLICA VSS 3f
-C7 SENSE VSS 2f
-C8 BIAS_SENSE VSS 2f
-C9 DELAY VSS 2f
-C10 BIAS_OK VSS 2f
-C11 BIAS_OK_N VSS 2f
-C12 POR_N VSS 3f
-C13 RESET_B VSS 1f
-C14 RESET_N VSS 3f
-C15 TAP_FALL VSS 3f
-C16 RDELAY VSS 2f
-C17 RELEASE_N VSS 1f
-.ends ew_hold_wires
