@@ -224,3 +224,16 @@ Divider mux tap too close to the string's ring
 The first divider drawing let the mux's substrate strip overlap the right side of the string's
 ring, and the two rows of contacts came closer than 0.17 um (licon.2 in both decks). The strip's
 contacts now stop 0.54 um short of its ends, and the two taps still merge.
+
+Current window closed at ss_cold with the hold block drawn
+---------------------------------------------------------
+
+With ew_hold extracted, DELAY carries 37 fF of wire beside its 290 fF MIM, POR_N releases a little
+later, and the calibration at ss_cold ends one clock later (CAL_DONE at 51.5 us against 50.5 us).
+RESET_N was then released at 54.1 us, and the monitor testbench's current window, which opened
+3 us after the release and closed at 60 us when the supply starts to fall, was too short to give a
+figure, so ``iq`` was not measured at ss_cold (``signoff sim signoff/eupnea.toml monitor --corner
+tt,ss_cold,ff_hot`` with every block extracted). On the same runs the mean supply current from 1,
+1.5, 2, 2.5 and 3 us after the release to 60 us agrees within 0.1% at all three corners (4.500 to
+4.502 uA at tt, 3.620 to 3.623 uA at ss_cold, 5.989 to 5.991 uA at ff_hot), so the release filter's
+crossover current is over within 1 us. The window now opens 2 us after the release.

@@ -9,7 +9,7 @@ from .waves import MeasureError, post_main
 
 # schedule of bench/monitor.sp, in seconds
 IQ_WINDOW = (50e-6, 60e-6)
-IQ_SETTLE = 3e-6
+IQ_SETTLE = 2e-6
 CODE_TIME = 60e-6
 SLOW_FALL = (70e-6, 180e-6)
 SLOW_RISE = (180e-6, 310e-6)
