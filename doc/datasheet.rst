@@ -163,6 +163,9 @@ Min and max are over the corners, or over the samples where the conditions say s
 The Netlist column says what was simulated. Extracted means the whole monitor with ew_core (the
 preamplifier and trim DAC) as Magic extracted it from its layout and the other blocks as
 schematics. Schematic means a block testbench without ew_core. Model means the Verilog-A model.
+That run predates the drawing of the divider, stage 2, the bias and the hold block. The README
+gives the rows of the CI run in which every analog block is extracted, and this table has not yet
+been brought up to that run.
 
 .. list-table::
    :header-rows: 1
@@ -579,5 +582,6 @@ commit 23c5482.
 
 .. figure:: ew_core_layout.png
 
-   The drawn core, ew_core, 60.5 by 52.8 um: the common-centroid input pair, the PMOS folding
-   sources in one n-well row and the NMOS unit array with the trim DAC at its centre.
+   The drawn core, ew_core, 62.2 by 54.7 um: the common-centroid input pair in its own tap ring,
+   the PMOS folding sources in one n-well row between dummies and the NMOS unit array with the
+   trim DAC at its centre.

@@ -41,7 +41,9 @@ First review
      - With the DAC's sign read the wrong way round the search ends at 11111.
      - Minor
      - Ports FTAP and FREF, and set bits sink from FREF, so a rising code drives CMP low.
-     - ``cal`` bench static sweep, rows ``cal_sweep_monotonic`` and ``cal_code``
+     - ``cal`` bench static sweep, rows ``cal_sweep_high_at_zero`` and ``cal_sweep_low_at_full``
+       (the direction) and ``cal_sweep_monotonic`` (exactly one change). ``cal_code`` alone does
+       not catch it, because a reversed sweep ends at 31 too (E1).
    * - R5
      - The trim range follows absolute temperature and is smallest at 0 C.
      - Minor
@@ -99,10 +101,13 @@ Second review
      - A trim wired in reverse passes every row, because the static sweep shares the wiring and the
        mismatch limit is wider than the trim range.
      - Serious
-     - The static sweep must show CMP changing exactly once, which a reversed or misweighted trim
-       cannot, and every mismatch sample's code is checked against its own sweep.
-     - rows ``cal_sweep_monotonic``, ``mismatch_sweep_monotonic`` and ``mismatch_code``, and the
-       ``logic`` testbench, whose known offsets put the model's code at 0, 1, 2, 29, 30 and 31
+     - The static sweep must show CMP changing exactly once, from high at code 0 to low at code 31.
+       A misweighted trim changes more than once, and a reversed one changes from low to high, so
+       the one-change rows alone do not catch a reversal (E1). Every mismatch sample's code is
+       checked against its own sweep.
+     - rows ``cal_sweep_monotonic``, ``cal_sweep_high_at_zero``, ``cal_sweep_low_at_full`` and the
+       three ``mismatch_sweep_*`` rows at every sample, ``mismatch_code``, and the ``logic``
+       testbench, whose known offsets put the model's code at 0, 1, 2, 29, 30 and 31
 
 Third review and runs of the first circuit
 ------------------------------------------
@@ -139,7 +144,10 @@ P1 to P6.
      - With the trim's sign reversed in the model, the search keeps every bit and ends at 11111.
      - Serious
      - offset = os0 + (2c - 31) step with a positive step, taken from the core's static offsets.
-     - ``model`` testbench, rows ``model_sweep_monotonic`` and ``model_sweep_sign``
+     - ``model`` testbench, row ``model_offset`` (the model's offset against the core's at codes 0,
+       8, 24 and 31) and ``model_code``. The direction of the transistors' trim is held by
+       ``cal_sweep_high_at_zero`` and ``cal_sweep_low_at_full``. ``model_sweep_monotonic`` and
+       ``model_sweep_sign`` are the model's own self-checks and can't fail on a circuit change.
    * - C4
      - A layout fault that swaps gates and drains of the input pair together keeps a consistent pair,
        which LVS matches.
@@ -193,3 +201,70 @@ P1 to P6.
      - One and a half DAC units move from FTAP to FREF when CAL drops, which centres the trip on the
        1 mV/us fall. See ``doc/failures.rst``.
      - row ``mismatch_trip_centre``
+
+Review of the landed monitor
+----------------------------
+
+With the core drawn, the model, the logic testbench and the datasheet in place, the monitor was read
+again as a whole, with runs of the CI configuration and of the divider alone over 30 mismatch
+samples. E6 to E8 (datasheet, model gaps, reset test of the routed logic) and the findings F1 to F5
+on the power-amplifier channel are not yet handled and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Every steering pair exchanged: the search ends at 31, the static code is 31, and
+       ``cal_code`` and ``cal_sweep_monotonic`` pass. A comparator stuck low passes the sweep rows
+       with no change, and the static code read 0 when CMP was never high.
+     - Serious
+     - Both sweep rows need exactly one change, new rows need CMP high at code 0 and low at code 31,
+       and the static code fails when CMP never changes.
+     - rows ``cal_sweep_monotonic``, ``cal_sweep_high_at_zero``, ``cal_sweep_low_at_full`` at every
+       corner and ``mismatch_sweep_monotonic``, ``mismatch_sweep_high_at_zero``,
+       ``mismatch_sweep_low_at_full`` over the samples; reversed, stuck-high and stuck-low cases in
+       ``tests/test_sweep.py`` and ``tests/test_mismatch.py``
+   * - E2
+     - A reset that falls at 1.8 V at the start of the 0.1 V/us droop passes, because the delay
+       figures are negative and the edge count is the same.
+     - Minor
+     - The monitor testbench prints the supply at which RESET_N falls on the droop.
+     - row ``droop_reset_supply`` (1.30 to 1.57 V) at every corner
+   * - E3
+     - A misspelt parameter in a model card or a deck is ignored with a warning, and the run passes.
+     - Minor
+     - The ngspice runner fails on "Model issue", "unrecognized parameter" and "unknown parameter",
+       and every text replacement that a testbench or record makes in a deck must find its text.
+     - ``tests/test_run.py``, which runs a deck with a misspelt parameter
+   * - E4
+     - os_cal came from the transistors' static code, so the model's search had to land on the
+       transistors' code, and its DAC was never compared away from code 16.
+     - Minor
+     - os_cal is one and a half measured code steps, so the model finds its own code. Its code is
+       held against the transistors' and its offset against the core's at codes 0, 8, 24 and 31.
+     - rows ``model_code`` and ``model_offset`` at every corner
+   * - E5
+     - In the drawn core CAL ran on metal 2 over the input pair, the pair had taps on two sides only,
+       the folding row ended in FTAP units beside a gap, and FTAP and FREF had different neighbours.
+     - Minor
+     - CAL reaches the offset slice over the PMOS band, more than 2 um from the pair. A closed tap
+       ring surrounds the pair. The folding row ends in a dummy at its own pitch at both ends.
+       FTAP and FREF run side by side with empty tracks beyond them.
+     - ``tests/test_layout_core.py`` (centroids, end dummies, ring, CAL clearance, neighbours),
+       ``signoff/ew_core.toml``
+   * - E9
+     - The divider's ratio sigma, 0.067% over 30 samples at ss_cold, is 1.04 mV at the trip, the
+       largest term of the trimmed trip's spread, which the calibration can't see.
+     - Minor
+     - Units of w=1 l=38.6 in place of w=0.5 l=18.3, 4.2 times the body area and two contacts
+       across each head, placed in one row mirrored about its middle so that the 54 lower and 39 upper
+       units share one centroid. The ratio sigma over the same 30 samples is 0.031% on the schematic
+       and 0.035% extracted (0.55 mV at the trip).
+     - ``make divider-mismatch``, recorded in ``doc/records.rst``; ``tests/test_layout_divider.py``;
+       the mismatch rows with the divider extracted

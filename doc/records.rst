@@ -126,3 +126,65 @@ Crossings
 ---------
 
 The runs at the crossings of the specification's ranges are recorded in ``doc/crossings.rst``.
+
+Divider ratio over mismatch
+---------------------------
+
+The calibration cancels the comparator's offset but can't see the divider's ratio, so the ratio's
+spread goes straight into the trimmed trip. ``make divider-mismatch`` runs the divider alone at its
+DC operating point over the 30 mismatch samples at ss_cold (seed 4242), once extracted from its
+layout and once on the schematic. The ratio sigma is the standard deviation of the falling tap
+ratio over its mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Divider
+     - Ratio sigma
+     - At the trip, mV
+   * - w=0.5 l=18.3 units, schematic (commit 1b6058a)
+     - 0.067%
+     - 1.04
+   * - w=1 l=38.6 units, schematic (commit c71c3ce)
+     - 0.031%
+     - 0.49
+   * - w=1 l=38.6 units, extracted (commit c71c3ce)
+     - 0.035%
+     - 0.55
+
+With the default seed the same runs gave 0.081% before the change, and 0.038% on the schematic and
+0.037% extracted after it. The extracted netlist lists its devices in another order and holds the
+two end dummies, so the same seed draws other values for it.
+
+Offset spread of the mended core
+--------------------------------
+
+The drawn core gained a closed tap ring round its input pair, dummies at the ends of its folding
+row, and a CAL wire kept away from the pair. ``signoff sim signoff/eupnea.toml mismatch --corner
+ss_cold --samples 30`` on commit 87ab7ff, with the mended core extracted and the other blocks still
+schematics, gave the spread below, beside that of the CI run of commit 23c5482 with the core as
+first drawn. The draws differ between the two netlists, so the samples do not match one to one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Over 30 samples at ss_cold
+     - First core (23c5482)
+     - Mended core (87ab7ff)
+   * - Untrimmed input offset (at 01111), sd, mV
+     - 2.63
+     - 1.93
+   * - Trimmed input offset, sd, mV
+     - 0.81
+     - 0.80
+   * - Trimmed falling trip, V
+     - 1.5465 to 1.5529
+     - 1.5467 to 1.5539
+   * - Mean trimmed falling trip, V
+     - 1.5498
+     - 1.5501
+   * - Calibrated codes
+     - 9 to 20
+     - 11 to 19

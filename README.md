@@ -123,27 +123,49 @@ crossings of process, supply, temperature and passives), `doc/records.rst` (a re
 arrives after the search has begun) and the datasheet (the model's 1,000-sample calibration and
 fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
 
-## Drawn core
+## Drawn blocks
+
+Every analog block is drawn on the kit's layers by a short klayout.db script in `layout/`, on the
+shared primitives of `layout/kit.py` (a MOSFET strip, a straight res_high_po unit and a
+cap_mim_m3_1). Each script reads its device sizes from the block's netlist, the devices are joined
+by straight segments listed net by net, and the ports are labelled on metal at the cell's edge.
+Each block has its own configuration of kind analog, `signoff/ew_BLOCK.toml`, with DRC in both
+decks, LVS, extraction and one row on the block alone, and in `signoff/eupnea.toml` every testbench
+simulates the extracted netlists of all five. The top level keeps its estimated wire loads between
+the blocks.
+
+| Block | Size, um | What the drawing keeps | Own row |
+|---|---|---|---|
+| ew_core | 62.2 by 54.7 | Input pair ABBA over BAAB in a closed tap ring, with end dummies; folding sources interdigitated in one n-well row between dummies; all 64 NMOS units in one array with a ring of dummies, the DAC diodes at its centre and bits 4, 3 and 2 about them; CAL more than 2 um from the pair; FTAP and FREF side by side | half the trim range at the input |
+| ew_divider | 153.1 by 48.5 | 93 units of w=1 l=38.6 in one row, mirrored about its middle so that the 54 lower and 39 upper units share one centroid, a dummy at each end, both taps beside the mux | falling tap ratio |
+| ew_stage2 | 9.7 by 6.8 | a short input wire | input threshold |
+| ew_bias | 221.1 by 79.1 | the loop, start-up and cascode parts as cells of their own; ratio units in one well strip with end dummies; long resistor units as straight stripes joined at alternate ends with a dummy stripe at each side | start-up supply, loop gain |
+| ew_hold | 212.3 by 34.7 | replica and source stacks of the supply detector side by side; the resistor string as straight stripes with a dummy stripe at each side; each MIM in its own area | POR_N release |
+
+`tests/test_layout_core.py` computes the core's matched groups' centroids and end balance from the
+script's placement, and each other block's test checks the drawn sizes against its netlist.
+`layout/render.py` made the pictures from the GDS.
 
 ![ew_core layout](doc/ew_core_layout.png)
 
-`layout/ew_core.py` draws ew_core, 60.5 by 52.8 um, on the kit's layers with klayout.db. The input
-pair is a common centroid, ABBA over BAAB with dummies at both ends, and the PMOS folding sources
-are interdigitated in one n-well row. All 64 W=1 L=4 NMOS units of the core (tail, cascode mirror,
-DAC diodes, trim bits and offset units) share one array with a ring of dummies. The DAC diodes hold
-its centre, bits 4 and 3 sit at equal distances on both sides of them, and the mirror halves
-alternate, so each group's centroid is the array's. The devices are joined by straight segments
-listed net by net, and the ports are labelled on metal at the edge. `layout/render.py` made the picture from the GDS.
+![ew_divider layout](doc/ew_divider_layout.png)
+
+![ew_stage2 layout](doc/ew_stage2_layout.png)
+
+![ew_bias layout](doc/ew_bias_layout.png)
+
+![ew_hold layout](doc/ew_hold_layout.png)
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make` | Compiles the logic and its testbench wrappers for d_cosim, the Verilog-A model (OpenVAF) and the drawn core into `build/` |
+| `make` | Compiles the logic and its testbench wrappers for d_cosim, the Verilog-A model (OpenVAF) and the drawn blocks into `build/` |
 | `make sim` | Runs the monitor testbench at the typical corner and prints its figures |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | Draws ew_core into `build/gds/ew_core.gds` (also part of `make`) |
-| `make layout-png` | Renders the drawn core into `doc/ew_core_layout.png` |
+| `make layout` | Draws every analog block into `build/gds/` (also part of `make`) |
+| `make layout-png` | Renders the drawn blocks into `doc/ew_BLOCK_layout.png` |
+| `make divider-mismatch` | Runs the divider alone over the 30 mismatch samples at ss_cold, extracted and schematic, outside CI |
 | `make crossings` | Runs the shortest testbench of each block at the crossings of `bench/crossings.toml`, outside CI |
 | `make lateref` | Runs the late-reference record of `bench/lateref.toml`, outside CI |
 | `make flow` | Runs the stock OpenROAD flow on the logic (`flow/run_flow.sh`, also the `flow` testbench) |
@@ -158,7 +180,7 @@ packages, checks that every tool is present, and calls `make test`.
 
 The project needs ngspice 45 with d_cosim and the Icarus bridge (`ivlng`), Icarus Verilog, OpenVAF
 for the model, Python 3 with NumPy, pytest, Matplotlib and the klayout module,
-Magic, netgen and KLayout for the drawn core's checks, OpenROAD, Yosys and OpenROAD-flow-scripts
+Magic, netgen and KLayout for the drawn blocks' checks, OpenROAD, Yosys and OpenROAD-flow-scripts
 under `FLOW_HOME` for the logic's flow, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command
 installed on the build machine. `signoff` judges the figures that the testbenches print against the
 locked limits in `signoff/eupnea.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is
@@ -173,8 +195,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `bench/` | ngspice testbenches, and in `bench/cosim/` the d_cosim wrappers of the logic |
 | `eupnea/` | Python measurements that the testbenches call after each run |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | The configurations of the monitor and of the drawn core, the locked limits and the list of open items |
-| `layout/` | The drawing script of ew_core, its kit layer helpers and the renderer of its picture |
+| `signoff/` | The configurations of the monitor and of each drawn block, the locked limits and the list of open items |
+| `layout/` | One drawing script a block, the kit's layer helpers and primitives, and the renderer of the pictures |
 | `model/` | The Verilog-A model of the analog part of the monitor, and the subcircuit that puts it and the logic in place of the analog blocks |
 | `flow/` | The OpenROAD flow script of the logic, its configuration, constraints and report reader |
 | `doc/` | The datasheet and its plots, the design review tables, the design failures, the crossings and the records |
