@@ -112,3 +112,51 @@ def test_ftap_and_fref_have_only_each_other_as_neighbours(core):
     for net in ("FTAP", "FREF"):
         # one empty track pitch on each side, less the wire
         assert (met2[net].sized(500) & others).is_empty(), net
+
+
+def netlist_devices():
+    """(type, W, L) of every MOSFET in the preamplifier and trim DAC netlists."""
+    devices = []
+    for name in ("ew_preamp.spice", "ew_trimdac.spice"):
+        for line in (SCRIPT.parents[1] / "spice" / name).read_text().splitlines():
+            fields = line.split("$")[0].split()
+            if not fields or not fields[0].upper().startswith("X"):
+                continue
+            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+            sizes = dict(field.lower().split("=") for field in fields if "=" in field)
+            kind = ("p" if "pfet" in model else "n") + ("lvt" if model.endswith("_lvt") else "")
+            devices.append((kind, float(sizes["w"]), float(sizes["l"])))
+    return devices
+
+
+def drawn_gates(layout, cell):
+    def shapes(number, datatype):
+        return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+    diff, poly = shapes(65, 20), shapes(66, 20)
+    psdm, lvtn = shapes(94, 20), shapes(125, 44)
+    gates = []
+    for gate in (poly & diff).each():
+        box = gate.bbox()
+        probe = db.Region(db.Box(box.left - 10, box.bottom + 1, box.left, box.top - 1))
+        across_x = not (probe & diff).is_empty()
+        length, width = (box.width(), box.height()) if across_x else (box.height(), box.width())
+        region = db.Region(box)
+        kind = ("p" if not (region & psdm).is_empty() else "n") + ("lvt" if not (region & lvtn).is_empty() else "")
+        gates.append((kind, width / 1000, length / 1000))
+    return gates
+
+
+def test_drawn_sizes_match_the_netlist(core):
+    from collections import Counter
+
+    expected = Counter(netlist_devices())
+    # each W=8 input device is four W=2 fingers
+    expected[("n", 8.0, 1.0)] -= 2
+    expected[("n", 2.0, 1.0)] += 8
+    # dummies that LVS drops: unit array ring and ends, input pair row ends, last PMOS
+    dummies = (core.UPPER + core.LOWER).count("dummy") + 2 * len(core.columns)
+    expected[("n", core.UNIT_W, core.UNIT_L)] += dummies
+    expected[("n", 2.0, 1.0)] += len(core.pair_dummies)
+    expected[("p", core.PMOS_W, core.UNIT_L)] += core.PMOS.count("dummy")
+    assert Counter(drawn_gates(core.layout, core.layout.top_cell())) == +expected
