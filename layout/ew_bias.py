@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw ew_bias and its three parts (ew_bias_loop, ew_bias_start, ew_bias_cascode) into build/gds/ew_bias.gds."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,29 +8,11 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CONTACT, TAP, TRACK_PITCH, WIRE, Band, Canvas, Mim, Resistor, Stack,  # noqa: E402
-                 Wiring, drop, edge_pin, strap, wire)
+                 Wiring, devices, drop, edge_pin, strap, wire)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "ew_bias.spice"
 KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt"}
-
-
-def devices(path, name):
-    """{instance: (nodes, model, sizes)} of one subcircuit of a SPICE file."""
-    found, inside = {}, False
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            sizes = {key.upper(): float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", " ".join(words))}
-            nodes = [word for word in words[1:] if "=" not in word]
-            found[words[0]] = (nodes[:-1], nodes[-1], sizes)
-    return found
 
 
 # unit geometry
@@ -72,7 +53,7 @@ class Part:
         for k, entry in enumerate(plan):
             if entry == "dummy":
                 neighbour = real[0] if k == 0 else real[-1]
-                lengths.append(self.devices[neighbour][2]["L"])
+                lengths.append(self.devices[neighbour][2]["l"])
                 gate_nets.append(tap)
                 ends = (tap, tap)
             else:
@@ -80,9 +61,9 @@ class Part:
                 drain, gate, source, body = nodes
                 assert KINDS[model] == kind, f"{entry} is not {kind}"
                 assert body == (tap if kind != "n" else "VSS"), f"{entry} has its body on {body}"
-                assert width in (None, sizes["W"]), f"{entry} is not as wide as its strip"
-                width = sizes["W"]
-                lengths.append(sizes["L"])
+                assert width in (None, sizes["w"]), f"{entry} is not as wide as its strip"
+                width = sizes["w"]
+                lengths.append(sizes["l"])
                 gate_nets.append(gate)
                 following = plan[k + 1] if k + 1 < len(plan) else None
                 if stripes:
@@ -184,7 +165,7 @@ class Part:
             for low, high in zip(chain, chain[1:]):
                 self.used.update(name for name, (nodes, model, sizes) in self.devices.items()
                                  if model.endswith("res_high_po") and set(nodes[:2]) == {low, high}
-                                 and sizes == {"W": RESISTOR_W, "L": RESISTOR_L})
+                                 and (sizes["w"], sizes["l"]) == (RESISTOR_W, RESISTOR_L))
         self.arrays.append((chains, stripes))
         return stripes
 
@@ -202,7 +183,7 @@ class Part:
 
 
 # every poly unit of the block has one size, read from the netlist
-UNITS = {(sizes["W"], sizes["L"]) for name in ("ew_bias_loop", "ew_bias_cascode")
+UNITS = {(sizes["w"], sizes["l"]) for name in ("ew_bias_loop", "ew_bias_cascode")
          for nodes, model, sizes in devices(NETLIST, name).values() if model.endswith("res_high_po")}
 assert len(UNITS) == 1, f"poly units of several sizes: {UNITS}"
 (RESISTOR_W, RESISTOR_L), = UNITS
@@ -232,7 +213,7 @@ start.strip("n", "VSS", ["XMSENSE"])
 start.strip("n", "VSS", ["XMKICK"], space=1.0)
 start.strip("n", "VSS", ["XMLIFT"], space=1.0)
 nodes, _, sizes = start.devices["XCSTART"]
-mim = Mim(start.canvas, start.x + STRIP_GAP, start.band.top + 1.5, sizes["W"], sizes["L"], side="left")
+mim = Mim(start.canvas, start.x + STRIP_GAP, start.band.top + 1.5, sizes["w"], sizes["l"], side="left")
 start.wiring.connect(nodes[0], drop(mim.top, start.band))
 start.wiring.connect(nodes[1], drop(mim.bottom, start.band))
 start.used.add("XCSTART")

@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CONTACT, ENDCAP, RES_HEAD, TAP, Band, Canvas, Resistor, Stack,  # noqa: E402
-                 Wiring, edge_pin, spine, stacked, strap)
+                 Wiring, edge_pin, spine, stacked, strap, subcircuits)
 
 NETLIST = Path(__file__).resolve().parents[1] / "spice" / "ew_divider.spice"
 
@@ -22,30 +22,16 @@ MUX_SD = 0.7            # wide stripes keep a gate strap clear of the stripe's s
 def read_netlist(path=NETLIST):
     """Units, their size and the mux devices of the ew_divider subcircuit."""
     units, devices = {}, {}
-    inside = False
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.split("$")[0].strip()
-        if line.lower().startswith(".subckt"):
-            inside = line.split()[1] == "ew_divider"
-            continue
-        if line.lower().startswith(".ends"):
-            inside = False
-            continue
-        if not inside or not line or line.startswith("*"):
-            continue
-        fields = line.split()
-        sizes = dict(field.lower().split("=") for field in fields if "=" in field)
-        nodes = [field for field in fields[1:] if "=" not in field]
-        if re.fullmatch(r"XR\d+", fields[0]) and nodes[-1] == "sky130_fd_pr__res_high_po":
-            high, low, body = nodes[:3]
-            units[int(fields[0][2:])] = {"high": high, "low": low, "body": body,
-                                         "w": float(sizes["w"]), "l": float(sizes["l"])}
-        elif nodes and nodes[-1] in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
-            drain, gate, source, body = nodes[:4]
-            devices[fields[0]] = {"kind": "n" if "nfet" in nodes[-1] else "p", "drain": drain, "gate": gate,
-                                  "source": source, "body": body, "w": float(sizes["w"]), "l": float(sizes["l"])}
+    for instance, nets, model, values in subcircuits(path)["ew_divider"][1]:
+        if re.fullmatch(r"XR\d+", instance) and model == "sky130_fd_pr__res_high_po":
+            high, low, body = nets
+            units[int(instance[2:])] = {"high": high, "low": low, "body": body, "w": values["w"], "l": values["l"]}
+        elif model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+            drain, gate, source, body = nets
+            devices[instance] = {"kind": "n" if "nfet" in model else "p", "drain": drain, "gate": gate,
+                                 "source": source, "body": body, "w": values["w"], "l": values["l"]}
         else:
-            raise ValueError(f"{path}:{number}: line not understood: {raw}")
+            raise ValueError(f"{path}: device not understood: {instance} {model}")
     return units, devices
 
 

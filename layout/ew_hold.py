@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CONTACT, TAP, WIRE, Band, Canvas, Mim, Resistor, Stack, Wiring,  # noqa: E402
-                 drop, edge_pin, spine, strap, wire)
+                 drop, edge_pin, spine, strap, subcircuits, wire)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "ew_hold.spice"
@@ -21,37 +21,13 @@ RAMPS = {"Xdelay": "DELAY", "Xrelease": "RDELAY"}
 
 def read_netlist(path=NETLIST):
     """Flat MOSFETs, resistors and capacitors of ew_hold, with the ramps' devices as INSTANCE.NAME."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+"):
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    subckts, current = {}, None
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            current = subckts[tokens[1]] = {"ports": tokens[2:], "lines": []}
-        elif tokens[0].lower() == ".ends":
-            current = None
-        elif tokens[0].startswith("."):
-            continue
-        elif current is None:
-            raise ValueError(f"{path}: device outside a subcircuit: {line}")
-        else:
-            current["lines"].append(tokens)
-
+    subckts = subcircuits(path)
     devices = {}
 
-    def add(tokens, prefix, rename):
-        name = prefix + tokens[0]
-        values = {key.lower(): float(value) for key, value in
-                  (token.split("=") for token in tokens if "=" in token)}
-        plain = [token for token in tokens[1:] if "=" not in token]
-        nets, model = [rename(net) for net in plain[:-1]], plain[-1]
+    def add(device, prefix, rename):
+        instance, nets, model, values = device
+        name = prefix + instance
+        nets = [rename(net) for net in nets]
         if model.startswith("sky130_fd_pr__pfet") or model.startswith("sky130_fd_pr__nfet"):
             drain, gate, source, body = nets
             devices[name] = {"kind": "p" if "pfet" in model else "n", "drain": drain, "gate": gate,
@@ -64,15 +40,16 @@ def read_netlist(path=NETLIST):
             return False
         return True
 
-    for tokens in subckts["ew_hold"]["lines"]:
-        if add(tokens, "", lambda net: net):
+    for device in subckts["ew_hold"][1]:
+        if add(device, "", lambda net: net):
             continue
-        child = tokens[-1]
+        instance, nets, child, _ = device
         if child != "ew_hold_ramp":
             raise ValueError(f"{path}: ew_hold holds {child}, which the drawing does not know")
-        mapping = dict(zip(subckts[child]["ports"], tokens[1:-1]))
-        for inner in subckts[child]["lines"]:
-            if not add(inner, tokens[0] + ".", lambda net, m=mapping, i=tokens[0]: m.get(net, f"{i}/{net}")):
+        ports, inner_devices = subckts[child]
+        mapping = dict(zip(ports, nets))
+        for inner in inner_devices:
+            if not add(inner, instance + ".", lambda net, m=mapping, i=instance: m.get(net, f"{i}/{net}")):
                 raise ValueError(f"{path}: unknown device in {child}: {inner[0]}")
     return devices
 

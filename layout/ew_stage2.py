@@ -1,42 +1,24 @@
 #!/usr/bin/env python3
 """Draw ew_stage2, the comparator's second stage, into build/gds/ew_stage2.gds."""
 
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import CONTACT, ENDCAP, SD, TAP, WIRE, Canvas, Stack  # noqa: E402
+from kit import CONTACT, ENDCAP, SD, TAP, WIRE, Canvas, Stack, devices  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "ew_stage2.spice"
-
-
-def devices(path, name):
-    """{instance: (nodes, model, W, L)} of one subcircuit of a SPICE file."""
-    found, inside = {}, False
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            values = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
-            nodes = [word for word in words[1:] if "=" not in word]
-            found[words[0]] = (nodes[:-1], nodes[-1], float(values["W"]), float(values["L"]))
-    return found
 
 
 DEVICES = devices(NETLIST, "ew_stage2")
 
 
 def size(name):
-    return DEVICES[name][2:]
+    values = DEVICES[name][2]
+    return values["w"], values["l"]
 
 
 # The gain device and the NMOS half of the buffer share one strip, and the buffer's gate runs

@@ -1,6 +1,7 @@
 """SKY130 layers, rules and drawing primitives for the hand-drawn analog cells."""
 
 from collections import defaultdict
+from pathlib import Path
 
 import klayout.db as db
 
@@ -50,6 +51,53 @@ WELL_TO_NDIFF = 0.34
 
 def nm(value):
     return int(round(value * 200)) * 5
+
+
+# netlists
+
+def subcircuits(path):
+    """{name: (ports, devices)} of a SPICE file, each device (instance, nets, model, values).
+
+    Continuation lines are joined and comments dropped. Parameter names are in lower case, and
+    their values are numbers where they read as one.
+    """
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    found, current = {}, None
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            current = found[tokens[1]] = (tokens[2:], [])
+        elif tokens[0].lower() == ".ends":
+            current = None
+        elif tokens[0].startswith("."):
+            continue
+        elif current is None:
+            raise ValueError(f"{path}: device outside a subcircuit: {line}")
+        else:
+            values = {}
+            for token in tokens:
+                if "=" in token:
+                    key, value = token.split("=", 1)
+                    try:
+                        values[key.lower()] = float(value)
+                    except ValueError:
+                        values[key.lower()] = value
+            plain = [token for token in tokens[1:] if "=" not in token]
+            current[1].append((tokens[0], plain[:-1], plain[-1], values))
+    return found
+
+
+def devices(path, name):
+    """{instance: (nets, model, values)} of one subcircuit of a SPICE file."""
+    return {instance: (nets, model, values) for instance, nets, model, values in subcircuits(path)[name][1]}
 
 
 class Canvas:

@@ -1,12 +1,16 @@
 """Matching of the drawn core, computed from the drawing script's own placement."""
 
 import importlib.util
+import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ew_core.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import kit  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -116,17 +120,12 @@ def test_ftap_and_fref_have_only_each_other_as_neighbours(core):
 
 def netlist_devices():
     """(type, W, L) of every MOSFET in the preamplifier and trim DAC netlists."""
-    devices = []
-    for name in ("ew_preamp.spice", "ew_trimdac.spice"):
-        for line in (SCRIPT.parents[1] / "spice" / name).read_text().splitlines():
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].upper().startswith("X"):
-                continue
-            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
-            sizes = dict(field.lower().split("=") for field in fields if "=" in field)
+    found = []
+    for name in ("ew_preamp", "ew_trimdac"):
+        for nets, model, values in kit.devices(SCRIPT.parents[1] / "spice" / f"{name}.spice", name).values():
             kind = ("p" if "pfet" in model else "n") + ("lvt" if model.endswith("_lvt") else "")
-            devices.append((kind, float(sizes["w"]), float(sizes["l"])))
-    return devices
+            found.append((kind, values["w"], values["l"]))
+    return found
 
 
 def drawn_gates(layout, cell):
@@ -148,8 +147,6 @@ def drawn_gates(layout, cell):
 
 
 def test_drawn_sizes_match_the_netlist(core):
-    from collections import Counter
-
     expected = Counter(netlist_devices())
     # each W=8 input device is four W=2 fingers
     expected[("n", 8.0, 1.0)] -= 2

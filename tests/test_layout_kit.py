@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-from kit import RES_HEAD, TAP, WIRE, Band, Canvas, Mim, Resistor, Stack, Wiring, strap  # noqa: E402
+from kit import (RES_HEAD, TAP, WIRE, Band, Canvas, Mim, Resistor, Stack, Wiring, devices, strap,  # noqa: E402
+                 subcircuits)
 
 
 def finished(canvas):
@@ -105,3 +106,21 @@ def test_mim_plates_and_clearance():
     assert not island.is_empty()
     assert (island & capm.sized(1340 - 1)).is_empty()
     assert cap.top[0] > 10.0 and cap.bottom[0] > 10.0
+
+
+def test_subcircuits_reads_devices_across_continuations(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("* a block\n.subckt block A B VSS\n"
+                    "XM1 A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 $ short\n+ L=0.15 ad=0.12\n"
+                    "XR1 A B VSS sky130_fd_pr__res_high_po w=1 l=38.6\n.ends block\n")
+    ports, found = subcircuits(path)["block"]
+    assert ports == ["A", "B", "VSS"]
+    assert found[0] == ("XM1", ["A", "G", "B", "VSS"], "sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15, "ad": 0.12})
+    assert devices(path, "block")["XR1"][2] == {"w": 1.0, "l": 38.6}
+
+
+def test_device_outside_a_subcircuit_fails(tmp_path):
+    path = tmp_path / "loose.spice"
+    path.write_text("XR1 A B VSS sky130_fd_pr__res_high_po w=1 l=2\n")
+    with pytest.raises(ValueError, match="outside a subcircuit"):
+        subcircuits(path)

@@ -1,6 +1,5 @@
 """The drawn second stage against its netlist."""
 
-import re
 import subprocess
 import sys
 from collections import Counter
@@ -10,25 +9,18 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+from kit import devices  # noqa: E402
+
 KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt"}
 
 
 def netlist_sizes(path, name):
     """Counter of (kind, W, L) over the devices of one subcircuit."""
-    found, inside = Counter(), False
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            sizes = {key.upper(): float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", line)}
-            model = [word for word in words if "=" not in word][-1]
-            kind = "res" if model.endswith("res_high_po") else "mim" if "cap_mim" in model else KINDS[model]
-            found[kind, sizes["W"], sizes["L"]] += 1
+    found = Counter()
+    for nets, model, values in devices(path, name).values():
+        kind = "res" if model.endswith("res_high_po") else "mim" if "cap_mim" in model else KINDS[model]
+        found[kind, values["w"], values["l"]] += 1
     return found
 
 
