@@ -24,104 +24,131 @@ only once the search is done and the supply is above the rising trip.
 ```
 
 The six analog blocks are hand-written SPICE subcircuits on the kit's devices, one file each in
-`spice/`. The calibration logic is `rtl/ew_cal.sv`. In simulation it runs in Icarus Verilog inside
+`spice/`, and each is drawn. The calibration logic is `rtl/ew_cal.sv`. In simulation it runs in Icarus Verilog inside
 ngspice through d_cosim, and it reaches the analog blocks through sky130_fd_sc_hd buffers powered
 from VDD.
 
 ## Results
 
-The table below is from the CI run of commit 23c5482 (`.ci/run` on a clean clone with an empty
-HOME and the shared lock beside it, 8 cores, while a model record ran on four of them). `make test`
-took 1248 s there. The CI run of commit a6a6cce, which added the datasheet, its plots and one shared
-helper, gave the same table with the machine to itself, and `make test` took 1117 s. `signoff run` ended SIGNOFF PASS on both configurations. In `signoff/eupnea.toml` all
-47 rows were met and the three planted faults were caught: the divider's crossed gates by
-`divider_ratio_fall`, the falling tap one unit high by `model_trip_fall` (1.5221 V at ss_cold), and
-the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). In
-`signoff/ew_core.toml` the drawn core passed DRC, LVS, extraction and its row, and LVS caught its
-layout fault. The rows are copied from `spec/table.md` of that run, without its Least and Greatest
-columns. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures for a user of the
-IP, with minimum, typical and maximum values from the same run.
+The table below is from the CI run of commit 33e8377 (`.ci/run` on a clean clone with an empty
+HOME and the shared lock beside it, 8 cores, with no other simulation running). `make test` took
+1362 s, against 1107 s in the CI run of 1b6058a, before the divider, stage 2, the bias and the hold
+block were drawn. `signoff run` ended
+SIGNOFF PASS on all six configurations. In `signoff/eupnea.toml` all 54 rows and both stretch rows
+were met, and the three planted faults were caught: the divider's crossed gates by
+`divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
+(1.5221 V at ss_cold), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed
+checks). The rows are copied from `spec/table.md` of that run, without its Least and Greatest
+columns.
 
-ew_core, the preamplifier with its trim DAC, is the only drawn block. Every testbench that contains
-it simulated the netlist that Magic extracted from its layout, and the other blocks from their
-schematics, which is what the Netlist column says. The model rows compare the Verilog-A model with
-the whole monitor on the extracted core, the logic rows run the RTL in Icarus, and the flow rows
-time the routed logic. The Status column is signoff's own, and it says "on the schematic" for every
-row that simulates transistors, because the blocks other than ew_core are schematics.
+Every analog block is drawn, and every testbench simulated the netlists that Magic extracted from
+the layouts, which is what the Netlist column says. The model rows compare the Verilog-A model with
+the whole monitor, the logic rows run the RTL in Icarus, and the flow rows time the routed logic.
+The Status column is signoff's own. It says "on the schematic" for every testbench that also holds
+kit standard cells (the logic's buffers, or a testbench's load), because those are simulated from
+the kit's SPICE netlists.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5508 | V | ff_hot | ew_core extracted | met on the schematic |
-| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5465 | V | ss_cold sample 5 | ew_core extracted | met on the schematic |
-| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034149 | V | ss_cold | ew_core extracted | met on the schematic |
-| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.0014595 |  | ff_hot | ew_core extracted | met on the schematic |
-| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | -0.097735 | us | ss_cold | ew_core extracted | met on the schematic |
-| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | ew_core extracted | met on the schematic |
-| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
-| Quiescent supply current after calibration | at most 20 | 4.5029 | uA | tt | ew_core extracted | met on the schematic |
-| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5508 | V | ff_hot | ew_core extracted | met on the schematic (stretch) |
-| Quiescent supply current, stretch | at most 8 | 4.5029 | uA | tt | ew_core extracted | met on the schematic (stretch) |
-| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5505 | V | tt | ew_core extracted | met on the schematic |
-| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | ew_core extracted | met on the schematic |
-| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.2106 | V | ss_cold ramp_us=10 | schematic | met on the schematic |
-| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | schematic | met |
-| Model falling trip against the transistors at the same corner | at most 5 | 0.035651 | mV | ff_hot | model, and ew_core extracted | met on the schematic |
+| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5508 | V | ff_hot | every block extracted | met on the schematic |
+| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.548 | V | ss_cold sample 9 | every block extracted | met on the schematic |
+| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034803 | V | ss_cold | every block extracted | met on the schematic |
+| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.013083 |  | ff_hot | every block extracted | met on the schematic |
+| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | 0.020979 | us | ss_cold | every block extracted | met on the schematic |
+| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | every block extracted | met on the schematic |
+| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
+| Quiescent supply current after calibration | at most 20 | 4.5004 | uA | tt | every block extracted | met on the schematic |
+| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5508 | V | ff_hot | every block extracted | met on the schematic (stretch) |
+| Quiescent supply current, stretch | at most 8 | 4.5004 | uA | tt | every block extracted | met on the schematic (stretch) |
+| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5505 | V | tt | every block extracted | met on the schematic |
+| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | every block extracted | met on the schematic |
+| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.3151 | V | ss_cold ramp_us=10 | ew_bias extracted | met |
+| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | ew_bias parts extracted | met |
+| Model falling trip against the transistors at the same corner | at most 5 | 0.11661 | mV | ff_hot | model, and every block extracted | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | RTL and model | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 1.0108 | ns | tt | routed logic | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1961 | ns | tt | routed logic | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | routed logic | met |
-| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | 0.029281 | mV | ss_cold | ew_core extracted | met on the schematic |
-| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0013386 |  | ff_hot | ew_core extracted | met on the schematic |
-| Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | schematic | met on the schematic |
-| Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | schematic | met on the schematic |
-| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 4 | ew_core extracted | met on the schematic |
-| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.5498 | V | ss_cold, mean of 30 samples | ew_core extracted | met on the schematic |
-| Calibrated code at least one step from either end of the range (R5) | at least 1 | 9 | LSB | ss_cold sample 4 | ew_core extracted | met on the schematic |
-| CMP changes once over the static sweep of every mismatch sample, so the trim bits weigh in order | at most 1 | 1 |  | ss_cold sample 1 | ew_core extracted | met on the schematic |
-| CMP changes once over the static sweep, so the trim bits weigh in order (R4) | at most 1 | 1 |  | tt | ew_core extracted | met on the schematic |
-| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2653 | us | ss_cold | ew_core extracted | met on the schematic |
-| Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 13.078 | mV | ss_cold | ew_core extracted | met on the schematic |
-| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.3756 | us | ss_cold vdd=1.3 | ew_core extracted | met on the schematic |
-| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3968 | V | ss_cold | schematic | met on the schematic |
-| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3728 | V | ss_cold | schematic | met on the schematic |
-| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
-| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.0015083 |  | ff_hot | ew_core extracted | met on the schematic |
-| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
-| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
-| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.00057772 |  | ff_hot | ew_core extracted | met on the schematic |
-| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 1.6355e-05 |  | ff_hot | ew_core extracted | met on the schematic |
-| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 1.853 | us | ss_cold | schematic | met on the schematic |
-| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.31552 | us | tt | ew_core extracted | met on the schematic |
-| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0014531 |  | ff_hot | ew_core extracted | met on the schematic |
-| Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | ew_core extracted | met on the schematic |
-| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.917 | mV | ss_cold | ew_core extracted | met on the schematic |
+| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.0085054 | mV | ss_cold | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.012228 |  | ff_hot | every block extracted | met on the schematic |
+| Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | ew_divider extracted | met on the schematic |
+| Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | ew_divider extracted | met on the schematic |
+| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 1 | every block extracted | met on the schematic |
+| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.5498 | V | ss_cold, mean of 30 samples | every block extracted | met on the schematic |
+| Calibrated code at least one step from either end of the range (R5) | at least 1 | 8 | LSB | ss_cold sample 25 | every block extracted | met on the schematic |
+| CMP changes exactly once over the static sweep of every mismatch sample, so the trim bits weigh in order (E1) | at least 1, at most 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
+| CMP high at code 0 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at least 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
+| CMP low at code 31 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at most 0 | 0 |  | ss_cold sample 1 | every block extracted | met on the schematic |
+| CMP changes exactly once over the static sweep, so the trim bits weigh in order (R4, E1) | at least 1, at most 1 | 1 |  | tt | every block extracted | met on the schematic |
+| CMP high at code 0 of the static sweep, so a rising code drives CMP low (R4, E1) | at least 1 | 1 |  | tt | every block extracted | met on the schematic |
+| CMP low at code 31 of the static sweep, so a rising code drives CMP low (R4, E1) | at most 0 | 0 |  | tt | every block extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2541 | us | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 13.078 | mV | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.356 | us | ss_cold vdd=1.3 | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3963 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3737 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.013083 |  | ff_hot | every block extracted | met on the schematic |
+| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
+| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
+| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.0052439 |  | ff_hot | every block extracted | met on the schematic |
+| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 0.0042754 |  | ff_hot | every block extracted | met on the schematic |
+| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 4.7087 | us | ss_cold | ew_bias extracted | met |
+| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.43515 | us | tt | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.013093 |  | ff_hot | every block extracted | met on the schematic |
+| Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
+| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.948 | mV | ss_cold | every block extracted | met on the schematic |
+| Supply at which RESET_N falls on the 0.1 V/us droop from 1.8 V: not above the falling trip's upper limit, not below the supply 2 us after 1.50 V (E2) | at least 1.3, at most 1.57 | 1.5182 | V | ff_hot | every block extracted | met on the schematic |
 | Falling trip of the Verilog-A model after its calibration, held to the falling trip's limits (C1) | at least 1.53, at most 1.57 | 1.5509 | V | ff_hot | model | met on the schematic |
-| Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032409 | V | ss_cold | model | met on the schematic |
-| CMP changes once over a static sweep of the model's 32 codes (C3) | at least 1, at most 1 | 1 |  | tt | model | met on the schematic |
-| No change from low to high over the model's static sweep, so a rising code drives CMP low (C3) | at most 0 | 0 |  | tt | model | met on the schematic |
+| Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032388 | V | ss_cold | model | met on the schematic |
+| Calibrated code of the Verilog-A model against the transistors' code at the same corner (E4) | at most 1 | 0 | LSB | tt | model, and every block extracted | met on the schematic |
+| Offset of the Verilog-A model against the core's static offset through the tap at codes 0, 8, 24 and 31, in code steps at the input (E4) | at most 1 | 0.084542 | LSB | ff_hot | model, and every block extracted | met on the schematic |
+| Model self-check: CMP changes once over a static sweep of the model's 32 codes (C3) | at least 1, at most 1 | 1 |  | tt | model | met on the schematic |
+| Model self-check: no change from low to high over the model's static sweep (C3) | at most 0 | 0 |  | tt | model | met on the schematic |
 
-The 30 mismatch samples of that run trimmed to codes 9 to 20. Their input-referred offset is read
-from a slow fall at three codes: 01111, which adds no correction, 10000, the code that the logic
-resets to, and the calibrated code. The same 30 seeds with the schematic core (`signoff sim
-signoff/eupnea.toml mismatch --corner ss_cold --samples 30 --schematic` on commit 2de5b08, whose
-circuits are those of 23c5482) give a spread close to the extracted one, so the drawn core keeps its mismatch. The seeds draw different values for the two
-netlists, so the samples do not match one to one.
+The drawn bias lines slowed two figures that are still well inside their limits. The bias restarts
+within 4.71 us of the supply passing 1.45 V after a droop at ss_cold, against 1.85 us with the
+schematic bias, and the bias starts up by 1.315 V on the 10 us ramp against 1.211 V (see
+`doc/failures.rst`). The extracted hold block puts about 27 fF on CMP, and reset now asserts
+0.02 us after the supply crosses 50 mV below the trip at ss_cold, where it asserted 0.10 us ahead of
+that crossing in the CI run of 23c5482.
 
-| Input offset, mV | Extracted: mean | Extracted: standard deviation | Extracted: range | Schematic: mean | Schematic: standard deviation |
+The 30 mismatch samples of that run trimmed to codes 11 to 23. Their input-referred offset is read
+from a slow fall at three codes: 01111, the code below the middle of the range, 10000, the code
+that the logic resets to, and the calibrated code. With the divider's larger units and the mended
+core, the standard deviation of the trimmed trip fell from 1.4 to 0.9 mV. The seeds draw different values for different netlists, so
+the samples of the two runs do not match one to one.
+
+| Over 30 samples at ss_cold | Every block extracted (33e8377) | Core extracted only (23c5482) |
+|---|---|---|
+| Input offset at 01111 (`offset_before_mv`), mean and sd, mV | -1.54, 2.32 | -1.19, 2.63 |
+| Input offset at 10000 (`offset_reset_code_mv`), mean and sd, mV | -0.80, 2.30 | -0.39, 2.72 |
+| Input offset after trim (`offset_after_mv`), mean and sd, mV | -0.12, 0.51 | -0.14, 0.81 |
+| Trimmed falling trip, V | 1.5480 to 1.5516 | 1.5465 to 1.5529 |
+| Trimmed falling trip, mean and sd | 1.5498 V, 0.9 mV | 1.5498 V, 1.4 mV |
+
+Each drawn block's own configuration is clean in both DRC decks, matches its schematic in LVS and
+meets its row at the three corners of that run:
+
+| Configuration | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| At 01111, no correction (`offset_before_mv`) | -1.19 | 2.63 | -4.74 to 5.74 | -0.84 | 2.32 |
-| At 10000 (`offset_reset_code_mv`) | -0.39 | 2.72 | -3.83 to 6.72 | -0.10 | 2.21 |
-| After trim (`offset_after_mv`) | -0.14 | 0.81 | -2.06 to 1.65 | 0.13 | 0.76 |
+| `signoff/ew_core.toml` | half the trim range at the input, mV | 14.54 | 13.20 | 16.48 | at least 9 |
+| `signoff/ew_divider.toml` | falling tap ratio | 0.58064 | 0.58064 | 0.58064 | 0.58006 to 0.58123 |
+| `signoff/ew_stage2.toml` | input threshold, V | 0.614 | 0.661 | 0.556 | 0.4 to 1.1 |
+| `signoff/ew_bias.toml` | start-up supply on a 10 us ramp, V | 1.159 | 1.315 | 1.078 | at most 1.45 |
+| `signoff/ew_bias.toml` | start-up supply on a 1 ms ramp, V | 1.095 | 1.132 | 1.041 | at most 1.45 |
+| `signoff/ew_bias.toml` | peak loop gain, dB | -9.21 | -9.26 | -9.06 | at most -3 |
+| `signoff/ew_hold.toml` | POR_N release, V | 1.383 | 1.396 | 1.364 | 1.2 to 1.45 |
 
-The drawn core alone (`signoff/ew_core.toml`) is clean in both DRC decks and matches its schematic
-in LVS. Half its trim range at the input is 13.2 mV at ss_cold against a limit of 9 mV, and its
-layout fault (the input pair's lower drain straps exchanged) is caught by LVS.
+LVS caught both layout faults: the core's input pair with its lower drain straps exchanged, and the
+divider's rising tap taken from the wrong unit.
 
 Runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at six
-crossings of process, supply, temperature and passives), `doc/records.rst` (a reference that
-arrives after the search has begun) and the datasheet (the model's 1,000-sample calibration and
-fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
+crossings of process, supply, temperature and passives, run before the blocks other than the core
+were drawn), `doc/records.rst` (a reference that arrives after the search has begun, the divider's
+ratio spread and the mended core's offset spread) and the datasheet (the model's 1,000-sample
+calibration and fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
 
 ## Drawn blocks
 
