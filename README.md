@@ -39,7 +39,10 @@ were met, and the three planted faults were caught: the divider's crossed gates 
 `divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
 (1.5221 V at ss_cold), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed
 checks). The rows are copied from `spec/table.md` of that run, without its Least and Greatest
-columns.
+columns. The CI run of commit a1c949f, which adds one netlist reader for the drawing scripts (the
+drawn cells are unchanged, shape for shape), this README and the fault patches' line numbers, gave
+the same table, SIGNOFF PASS on all six configurations and every fault caught, and `make test` took
+1379 s.
 
 Every analog block is drawn, and every testbench simulated the netlists that Magic extracted from
 the layouts, which is what the Netlist column says. The model rows compare the Verilog-A model with
