@@ -265,6 +265,6 @@ on the power-amplifier channel are not yet handled and are not in this table.
      - Units of w=1 l=38.6 in place of w=0.5 l=18.3, 4.2 times the body area and two contacts
        across each head, placed in one row mirrored about its middle so that the 54 lower and 39 upper
        units share one centroid. The ratio sigma over the same 30 samples is 0.031% on the schematic
-       and 0.035% extracted (0.55 mV at the trip).
+       and 0.035% extracted (0.55 mV at the trip), from ``make divider-mismatch`` on commit c71c3ce.
      - ``make divider-mismatch``, recorded in ``doc/records.rst``; ``tests/test_layout_divider.py``;
        the mismatch rows with the divider extracted
