@@ -2,20 +2,8 @@ Eupnea-Watch drawn core testbench: half the trim range at the input
 
 Vsupply VDD 0 {vdd}
 
-* bias lines made here
-* One 100 nA unit into each of the diodes and replica cascodes that ew_bias uses. The range at the
-* input is a DAC current over the input pair's transconductance, both set by VBN, so the unit's
-* exact value hardly moves it.
-Ibias_n VDD VBN 100n
-Xdiode_n VBN VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibias_p VBP 0 100n
-Xdiode_p VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Icascode_n VDD VCN 100n
-Xcascode_n VCN VCN FOOT 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfoot FOOT 0 0 sky130_fd_pr__res_high_po w=0.35 l=2448
-Icascode_p VCP 0 100n
-Xcascode_p VCP VCP HEAD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhead VDD HEAD 0 sky130_fd_pr__res_high_po w=0.35 l=2448
+* bias
+Xbias VDD 0 VBN VBP VCN VCP ew_bias
 
 * reference, and the tap through the divider's source resistance
 Vref_source REF_SOURCE 0 0.9
@@ -24,23 +12,27 @@ Cref VREF 0 1p
 Vtap_source TAP_SOURCE 0 0.9
 Rtap TAP_SOURCE VTAP 300k
 
-* calibration off, trim code set by the search below
-Vcal CAL 0 0
-Vd0 D0 0 0
-Vd1 D1 0 0
-Vd2 D2 0 0
-Vd3 D3 0 0
-Vd4 D4 0 0
+* calibration off, trim code set by the search below, through kit buffers
+Vcal CAL_SOURCE 0 0
+Vd0 D0_SOURCE 0 0
+Vd1 D1_SOURCE 0 0
+Vd2 D2_SOURCE 0 0
+Vd3 D3_SOURCE 0 0
+Vd4 D4_SOURCE 0 0
+Xbuf_cal CAL_SOURCE 0 0 VDD VDD CAL sky130_fd_sc_hd__buf_1
+Xbuf_d0 D0_SOURCE 0 0 VDD VDD D0 sky130_fd_sc_hd__buf_1
+Xbuf_d1 D1_SOURCE 0 0 VDD VDD D1 sky130_fd_sc_hd__buf_1
+Xbuf_d2 D2_SOURCE 0 0 VDD VDD D2 sky130_fd_sc_hd__buf_1
+Xbuf_d3 D3_SOURCE 0 0 VDD VDD D3 sky130_fd_sc_hd__buf_1
+Xbuf_d4 D4_SOURCE 0 0 VDD VDD D4 sky130_fd_sc_hd__buf_1
 
 Xcore VDD 0 VTAP VREF CAL VBN VBP VCN VCP D0 D1 D2 D3 D4 OUT ew_core
 
-* second stage as in ew_stage2, and the wire to it
+* next stage, and the wires to it and from it
 Cout_wire OUT 0 1f
-Xgain STAGE OUT 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xload1 STAGE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload2 STAGE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbuffer_p CMP STAGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xbuffer_n CMP STAGE 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xstage2 VDD 0 OUT VBP CMP ew_stage2
+Xload_buf CMP 0 0 VDD VDD CMP_BUF sky130_fd_sc_hd__buf_1
+Cload_wire CMP 0 3f
 
 .control
 set num_threads=1
