@@ -40,44 +40,50 @@ class Part:
         self.used = set()
         self.strips, self.arrays = [], []
 
-    def strip(self, kind, tap, plan, space=STRIP_GAP):
+    def strip(self, kind, tap, plan, space=STRIP_GAP, mirror=False):
         """A diffusion strip of devices in the order given, each an instance name or "dummy", space to
-        the right of the last one.
+        the right of the last one. mirror draws the strip right to left.
 
         Adjacent devices share a stripe, so each is turned so that its terminal on the shared stripe
-        matches. Dummies take their neighbour's length and have drain, gate and source on the tap's net.
+        matches. A dummy closes an end of the strip: it takes its neighbour's length and has drain,
+        gate and source on the net of the stripe that it shares, so that LVS drops it.
         """
+        real = [entry for entry in plan if entry != "dummy"]
+        assert plan[plan.index(real[0]):plan.index(real[-1]) + 1] == real, "dummies only at the strip's ends"
         width = None
         lengths, gate_nets, stripes = [], [], []
-        real = [entry for entry in plan if entry != "dummy"]
-        for k, entry in enumerate(plan):
-            if entry == "dummy":
-                neighbour = real[0] if k == 0 else real[-1]
-                lengths.append(self.devices[neighbour][2]["l"])
-                gate_nets.append(tap)
-                ends = (tap, tap)
+        for k, entry in enumerate(real):
+            nodes, model, sizes = self.devices[entry]
+            drain, gate, source, body = nodes
+            assert KINDS[model] == kind, f"{entry} is not {kind}"
+            assert body == (tap if kind != "n" else "VSS"), f"{entry} has its body on {body}"
+            assert width in (None, sizes["w"]), f"{entry} is not as wide as its strip"
+            width = sizes["w"]
+            lengths.append(sizes["l"])
+            gate_nets.append(gate)
+            shared = self.devices[real[k + 1]][0][:3:2] if k + 1 < len(real) else None
+            if stripes:
+                assert stripes[-1] in (drain, source), f"{entry} shares no stripe with its neighbour"
+                ends = (stripes[-1], source if stripes[-1] == drain else drain)
+            elif plan[0] == "dummy" and tap in (drain, source) and \
+                    (shared is None or (source if tap == drain else drain) in shared):
+                # a leading dummy on the tap's net where the order allows it
+                ends = (tap, source if tap == drain else drain)
+            elif shared and source in shared:
+                ends = (drain, source)
             else:
-                nodes, model, sizes = self.devices[entry]
-                drain, gate, source, body = nodes
-                assert KINDS[model] == kind, f"{entry} is not {kind}"
-                assert body == (tap if kind != "n" else "VSS"), f"{entry} has its body on {body}"
-                assert width in (None, sizes["w"]), f"{entry} is not as wide as its strip"
-                width = sizes["w"]
-                lengths.append(sizes["l"])
-                gate_nets.append(gate)
-                following = plan[k + 1] if k + 1 < len(plan) else None
-                if stripes:
-                    assert stripes[-1] in (drain, source), f"{entry} shares no stripe with its neighbour"
-                    ends = (stripes[-1], source if stripes[-1] == drain else drain)
-                elif following and following != "dummy" and source in self.devices[following][0][:3:2]:
-                    ends = (drain, source)
-                else:
-                    ends = (source, drain)
-                self.used.add(entry)
+                ends = (source, drain)
             if not stripes:
                 stripes.append(ends[0])
-            assert stripes[-1] == ends[0], f"stripe {len(stripes) - 1} of the strip is on two nets"
             stripes.append(ends[1])
+            self.used.add(entry)
+        leading = plan.index(real[0])
+        trailing = len(plan) - 1 - plan.index(real[-1])
+        stripes = [stripes[0]] * leading + stripes + [stripes[-1]] * trailing
+        gate_nets = [stripes[0]] * leading + gate_nets + [stripes[-1]] * trailing
+        lengths = [lengths[0]] * leading + lengths + [lengths[-1]] * trailing
+        if mirror:
+            stripes, gate_nets, lengths = stripes[::-1], gate_nets[::-1], lengths[::-1]
         x = self.x + space
         canvas = self.canvas
         canvas.net = None
@@ -94,7 +100,7 @@ class Part:
             self.wiring.connect(net, strap(point, self.band))
         self.x = stack.high[0]
         self.right = max(self.right, stack.high[0])
-        self.strips.append((tap, plan, stack))
+        self.strips.append((tap, plan[::-1] if mirror else list(plan), stack, stripes))
         return stack
 
     def resistors(self, chains, x):
@@ -193,14 +199,18 @@ layout.dbu = 0.001
 parts = {}
 
 # Loop
-# The sixteen ratio units share one strip in their own well on DEGEN, a dummy at each end; the two
-# PMOS diodes sit in a strip of their own on VDD, and the NMOS diodes and sinks in a third strip.
+# The sixteen ratio units share one strip in their own well on DEGEN, a dummy at each end. The two
+# PMOS diodes have a strip each on VDD, mirror images at the same distance from both ends of the
+# ratio strip, so their centroid is the ratio units' centroid. The NMOS diodes and sinks share a
+# third strip in the order D S S D. Each diode's inner dummy sits on VBP (or VBN) with drain, gate
+# and source on that one net, because the diode's drain is the stripe that it shares.
 loop = Part("ew_bias_loop", ["VDD", "VSS", "VBN", "VBP", "SINK_GATE", "DEGEN"])
 loop.x = COLUMNS + 1.0 - STRIP_GAP
 ratio = [f"XMRATIO{k}" for k in range(1, 17)]
+loop.strip("p", "VDD", ["dummy", "XMDIODE_P1", "dummy"])
 loop.strip("p", "DEGEN", ["dummy", *ratio, "dummy"])
-loop.strip("p", "VDD", ["dummy", "XMDIODE_P1", "XMDIODE_P2", "dummy"])
-loop.strip("n", "VSS", ["dummy", "XMDIODE_N1", "XMDIODE_N2", "XMSINK1", "XMSINK2", "dummy"])
+loop.strip("p", "VDD", ["dummy", "XMDIODE_P2", "dummy"], mirror=True)
+loop.strip("n", "VSS", ["dummy", "XMDIODE_N1", "XMSINK1", "XMSINK2", "XMDIODE_N2", "dummy"])
 loop.resistors([["DEGEN", "DEGEN2", "DEGEN1", "VDD"]], COLUMNS + 1.0)
 parts["ew_bias_loop"] = loop.draw(layout, ["VDD", "VSS", "VBN", "VBP", "SINK_GATE"])
 
