@@ -83,35 +83,84 @@ class Divider:
         self.rise = int(self.rise_net[3:])
 
 
-def arrangement(count, lower):
-    """Kinds along the row, "lower" or "upper", mirrored about the middle so that both groups
-    have the middle as their centroid. The odd group takes the middle position, and the upper
-    units are spread evenly through each half."""
-    upper = count - lower
-    half = count // 2
-    if count % 2 == 0 and lower % 2:
-        raise ValueError("two odd groups in an even row have no mirror arrangement")
-    kinds = ["lower"] * count
+def arrangement(count, rise, fall):
+    """Kinds along the row: "lower" (VSS to the rising tap), "hysteresis" (between the taps) and
+    "upper" (the falling tap to VDD), each with the row's middle as its centroid.
+
+    The hysteresis units take the middle. Every other position pairs with its mirror image and both
+    take one kind, except where the lower and upper counts left are both odd: then three pairs next
+    to the hysteresis units are split crosswise, the lower kind at offsets +c, -a and -b and the
+    upper kind at -c, +a and +b with c = a + b. The upper pairs are spread evenly through each half.
+    """
+    lower, hysteresis, upper = rise, fall - rise, count - fall
+    if min(lower, hysteresis, upper) < 1:
+        raise ValueError("the taps do not split the string into three groups")
+    kinds = [None] * count
+    middle = count // 2 if count % 2 else None
+    # pairs from the middle outwards
+    pairs = [(p, count - 1 - p) for p in range(count // 2 - 1, -1, -1)]
+
+    # hysteresis units in the middle
+    if hysteresis % 2:
+        if middle is None:
+            raise ValueError("an odd hysteresis group in an even row has no centre position")
+        kinds[middle] = "hysteresis"
+    for left, right in pairs[:hysteresis // 2]:
+        kinds[left] = kinds[right] = "hysteresis"
+    pairs = pairs[hysteresis // 2:]
+
+    if middle is not None and kinds[middle] is None:
+        if lower % 2 == upper % 2:
+            raise ValueError("the lower and upper groups can't share the middle position")
+        kinds[middle] = "lower" if lower % 2 else "upper"
+        lower -= lower % 2
+        upper -= upper % 2
+    elif lower % 2 and upper % 2:
+        if count % 2 == 0:
+            raise ValueError("two odd groups in an even row have no common centroid")
+        # the two innermost free pairs are a and b steps from the middle, and c = a + b
+        step = hysteresis // 2 + 1
+        a, b, c = pairs[0], pairs[1], pairs[step + 1]
+        (a_left, a_right), (b_left, b_right), (c_left, c_right) = a, b, c
+        kinds[c_right] = kinds[a_left] = kinds[b_left] = "lower"
+        kinds[c_left] = kinds[a_right] = kinds[b_right] = "upper"
+        pairs = [pair for pair in pairs if pair not in (a, b, c)]
+        lower -= 3
+        upper -= 3
+
+    # mirrored pairs, left to right
+    pairs.sort()
     spread = upper // 2
-    for k in range(spread):
-        kinds[int((k + 0.5) * half / spread)] = "upper"
-    for position in range(half):
-        kinds[count - 1 - position] = kinds[position]
-    if count % 2:
-        kinds[half] = "upper" if upper % 2 else "lower"
+    chosen = {int((k + 0.5) * len(pairs) / spread) for k in range(spread)}
+    for k, (left, right) in enumerate(pairs):
+        kinds[left] = kinds[right] = "upper" if k in chosen else "lower"
     return kinds
 
 
-def order(kinds, lower):
-    """Unit index at each position: the lower units left to right from VSS, the upper ones right
-    to left, so that the falling tap joins the two rightmost units of the groups."""
+def order(kinds):
+    """Unit index at each position: the lower units from VSS, then the hysteresis units left to
+    right, then the upper units to VDD.
+
+    Each of the lower and upper groups goes out from the middle and back on the right half, then on
+    the left half, over every other unit of its kind each way. Both groups then end and start next
+    to the middle, so the nodes that carry the string's current to and from the hysteresis units
+    are as short as the rest, and the wiring adds about as much to each group as its units do.
+    """
+    middle = (len(kinds) - 1) / 2
     index = [0] * len(kinds)
-    lows = [p for p, kind in enumerate(kinds) if kind == "lower"]
-    highs = [p for p, kind in enumerate(kinds) if kind == "upper"]
-    for k, position in enumerate(lows):
-        index[position] = k + 1
-    for k, position in enumerate(reversed(highs)):
-        index[position] = lower + k + 1
+    count = 0
+
+    def sweep(kind):
+        right = sorted((p for p, each in enumerate(kinds) if each == kind and p >= middle), key=lambda p: p - middle)
+        left = sorted((p for p, each in enumerate(kinds) if each == kind and p < middle), key=lambda p: middle - p)
+        return right[0::2] + right[1::2][::-1] + left[1::2] + left[0::2][::-1]
+
+    hysteresis = [p for p, each in enumerate(kinds) if each == "hysteresis"]
+    for position in sweep("lower") + hysteresis + sweep("upper"):
+        count += 1
+        index[position] = count
+    if sorted(index) != list(range(1, len(kinds) + 1)):
+        raise ValueError("a position of the row has no unit")
     return index
 
 
@@ -146,8 +195,8 @@ class Plan:
         self.divider = divider
         count = divider.count
         self.pitch = divider.w + GAP
-        self.kinds = arrangement(count, divider.fall)
-        self.index = order(self.kinds, divider.fall)
+        self.kinds = arrangement(count, divider.rise, divider.fall)
+        self.index = order(self.kinds)
         self.ring_left = 0.3
         first = self.ring_left + TAP + RING_GAP
         # column 0 and the last column hold the dummies
@@ -217,10 +266,11 @@ def draw(output):
     connect("VSS", edge_pin(bottom_band, "left"))
 
     # string
-    # Matching: the lower units (VSS to the falling tap) and the upper units are mirrored about the
-    # row's middle, so both centroids lie on it, and a dummy closes each end of the row. Metal joins
-    # the units in series: unit k has its low end at the bottom when k is odd, so each node is one
-    # short track segment at one end of the row between two neighbours of one group.
+    # Matching: the hysteresis unit between the taps sits in the middle of the row, and the lower
+    # and upper units around it have the middle as their centroid too, so the groups on both sides
+    # of either tap share one centroid. A dummy closes each end of the row. Metal joins the units
+    # in series: unit k has its low end at the bottom when k is odd, so each node is one short
+    # track segment at one end of the row between two nearby units.
     for p in range(count):
         index = plan.index[p]
         unit = Resistor(canvas, plan.left[p + 1], row_y, w, l)

@@ -35,16 +35,69 @@ def test_sizes_and_taps_follow_the_netlist(plan, netlist):
     assert netlist["sizes"] == {(divider.w, divider.l)}
     assert (divider.count, divider.fall, divider.rise) == (netlist["count"], netlist["fall"], netlist["rise"])
     assert sorted(plan.index) == list(range(1, netlist["count"] + 1))
-    lower = [index for index, kind in zip(plan.index, plan.kinds) if kind == "lower"]
-    assert sorted(lower) == list(range(1, netlist["fall"] + 1))
+    for kind, first, last in (("lower", 1, netlist["rise"]), ("hysteresis", netlist["rise"] + 1, netlist["fall"]),
+                              ("upper", netlist["fall"] + 1, netlist["count"])):
+        units = [index for index, each in zip(plan.index, plan.kinds) if each == kind]
+        assert sorted(units) == list(range(first, last + 1)), kind
 
 
-def test_lower_and_upper_units_share_one_centroid(plan):
+def group_centroid(plan, first, last):
+    xs = [plan.unit_x[index] for index in range(first, last + 1)]
+    return sum(xs) / len(xs)
+
+
+def test_both_taps_split_the_string_into_groups_of_one_centroid(plan, netlist):
     middle = (plan.centre[0] + plan.centre[-1]) / 2
-    lower, upper = plan.centroid("lower"), plan.centroid("upper")
-    assert plan.kinds.count("lower") == plan.divider.fall
-    assert lower == pytest.approx(middle, abs=1e-9)
-    assert upper == pytest.approx(middle, abs=1e-9)
+    count = netlist["count"]
+    for tap in (netlist["fall"], netlist["rise"]):
+        assert group_centroid(plan, 1, tap) == pytest.approx(middle, abs=1e-9), tap
+        assert group_centroid(plan, tap + 1, count) == pytest.approx(middle, abs=1e-9), tap
+
+
+def test_hysteresis_unit_sits_in_the_middle(plan, netlist):
+    middle = (plan.centre[0] + plan.centre[-1]) / 2
+    units = range(netlist["rise"] + 1, netlist["fall"] + 1)
+    assert [plan.unit_x[index] for index in units] == [pytest.approx(middle, abs=1e-9)]
+
+
+@pytest.mark.parametrize("rise,fall", [(53, 54), (53, 55), (52, 54), (40, 41)])
+def test_arrangement_centres_every_group(rise, fall):
+    kinds = ew_divider.arrangement(93, rise, fall)
+    offsets = [position - 46 for position in range(93)]
+    for kind, size in (("lower", rise), ("hysteresis", fall - rise), ("upper", 93 - fall)):
+        assert kinds.count(kind) == size
+        assert sum(offset for offset, each in zip(offsets, kinds) if each == kind) == 0, kind
+    index = ew_divider.order(kinds)
+    assert sorted(index) == list(range(1, 94))
+
+
+def test_arrangement_without_a_centre_fails():
+    with pytest.raises(ValueError, match="odd hysteresis"):
+        ew_divider.arrangement(92, 50, 51)
+
+
+def test_series_nodes_stay_short(plan, netlist):
+    # every node between neighbours in the series, the two beside the hysteresis unit included,
+    # spans a few columns, so no node adds a long wire to one group
+    count = netlist["count"]
+    spans = [abs(plan.unit_x[index + 1] - plan.unit_x[index]) for index in range(1, count)]
+    assert max(spans) <= 8 * plan.pitch
+    for index in (netlist["rise"], netlist["fall"]):
+        assert abs(plan.unit_x[index + 1] - plan.unit_x[index]) <= 2 * plan.pitch
+
+
+def test_wiring_below_both_taps_is_alike(plan, netlist):
+    count, fall, rise = netlist["count"], netlist["fall"], netlist["rise"]
+
+    def wire(first, last):
+        return sum(abs(plan.unit_x[index + 1] - plan.unit_x[index]) for index in range(first, last))
+
+    # wire below a tap beyond the units' share of the string's wire: small, and alike at both taps,
+    # so the track resistance moves both ratios together
+    total = wire(1, count)
+    excess = {tap: wire(1, tap) - tap / count * total for tap in (fall, rise)}
+    assert all(abs(value) < 0.1 * total for value in excess.values()), excess
+    assert abs(excess[fall] - excess[rise]) < 2 * total / count, excess
 
 
 def test_dummies_close_the_row_on_both_sides(plan):
@@ -53,14 +106,6 @@ def test_dummies_close_the_row_on_both_sides(plan):
     assert sum(plan.dummy_x) / 2 == pytest.approx(middle, abs=1e-9)
     units = sorted(plan.unit_x.values())
     assert plan.dummy_x[0] < units[0] and plan.dummy_x[1] > units[-1]
-
-
-def test_both_taps_lie_at_the_mux_end(plan):
-    # the units on either side of both taps are among the last few columns, next to the mux
-    divider = plan.divider
-    right = max(plan.unit_x.values())
-    for index in {divider.rise, divider.rise + 1, divider.fall, divider.fall + 1}:
-        assert right - plan.unit_x[index] <= 3 * plan.pitch
 
 
 def test_drawn_bodies_match_the_netlist(plan, netlist, tmp_path):
