@@ -137,16 +137,31 @@ for k in range(int((ring_right - ring_left) / 0.5)):
     canvas.centred("mcon", ring_left + 0.4 + k * 0.5, ring_bottom + TAP / 2, CONTACT, CONTACT)
 canvas.pin("VSS", "met1", ring_left, ring_bottom + TAP / 2 - 0.2, ring_left + 1.0, ring_bottom + TAP / 2 + 0.2)
 
+# Source straps
+# The shared sources' li line is long and thin, so each column also takes its source straight down
+# to the rail on met1, beside the lower drain's strap, which climbs the column on the other side.
+# A series column's source is its lower end.
+SOURCE_DX = 0.25
+canvas.net = "VSS"
+source_straps = []
+for c, stack in enumerate(main):
+    x, y = stack.sd[0 if c in SERIES else 1]
+    canvas.mcon(x + SOURCE_DX, y)
+    canvas.m1(x + SOURCE_DX, y, ring_bottom + TAP / 2)
+    source_straps.append((x + SOURCE_DX, y))
+canvas.net = None
+
 # Bands
 # NMOS band: tracks that the small devices reach from above lie on top, over those that only the
 # UNIT block reaches, so straps from above never meet the array's drain straps.
 array_band = Band(ring_top + TAP + 0.6,
                   ["BIT0", "BIT1", "BIT2", "BIT3", "BIT4", "OFFSET", "UNIT", "MIRROR", "VBN",
                    "TAIL", "SINK_TAP", "SINK_REF", "DIODE", "VSS"])
-# FTAP and FREF run side by side with an empty slot below, so each has only the other as neighbour
+# FTAP and FREF run side by side, each with an empty slot and a VSS track beyond it, so both have
+# the same neighbours and OFFSET lies behind the lower VSS track.
 local_band = Band(array_band.top + 0.5,
-                  ["VCN BIT4", "VTAP BIT3", "VREF BIT2", "GATE_TAP BIT1", "GATE_REF BIT0", "OFFSET", "",
-                   "FTAP", "FREF"])
+                  ["VCN BIT4", "VTAP BIT3", "VREF BIT2", "GATE_TAP BIT1", "GATE_REF BIT0", "OFFSET", "VSS@3", "",
+                   "FTAP", "FREF", "", "VSS@4"])
 left_rail = local_band.top + 0.35
 n_row = left_rail + TAP + 0.85
 # The switches' gate nets need two CAL and two VSS tracks here, so that no strap from the NMOS
@@ -370,8 +385,14 @@ connect("VREF", edge_pin(local_band, "left"))
 # input pair, its two bands joined on its left, with CAL's climb to the PMOS band beside them
 for k, net in enumerate(["FTAP", "FREF", "GATE_TAP", "GATE_REF"]):
     connect(net, spine(pmos[4].sd[0][0] + (k + 1) * TRACK_PITCH, local_band, pmos_band))
-CAL_CLIMB_X = pmos[4].sd[0][0]
-connect("CAL", spine(CAL_CLIMB_X, zone_band, pmos_band))
+# CAL climbs one track further out, behind a VDD stub that shields the FTAP spine from it. On its
+# way to the offset slice CAL's track is crossed by the FTAP and FREF spines and the upper row's
+# drain straps, two FTAP and one FREF, so it also runs back left over FREF's cascode strap, which
+# gives both nets the same crossings.
+CAL_CLIMB_X = pmos[4].sd[0][0] - TRACK_PITCH
+connect("CAL", spine(CAL_CLIMB_X, zone_band, pmos_band),
+        wire("met2", casp[1].sd[0][0] - 0.5, pmos_band.y["CAL"] - WIRE / 2, CAL_CLIMB_X, pmos_band.y["CAL"] + WIRE / 2))
+connect("VDD", drop((pmos[4].sd[0][0], zone_band.y["CAL"] - WIRE / 2), pmos_band))
 upper, lower = pair["upper"], pair["lower"]
 # upper row ABBA: outer drains on FTAP, middle drain on FREF
 connect("FTAP", strap(top(upper, 0), pmos_band), strap(top(upper, 4), pmos_band))
@@ -391,6 +412,9 @@ connect("TAIL", strap(bottom(upper, 1), array_band), contact(top(lower, 1)),
         wire("met1", upper.sd[3][0] - WIRE / 2, pair_lower + 1.75, upper.sd[3][0] + WIRE / 2, pair_upper + 0.25))
 for x in (PAIR_X + TAP / 2, pair_right + TAP / 2):
     connect("VSS", strap((x, pair_lower + 0.5), array_band))
+# the shields beside FTAP and FREF, fed where VSS straps cross the local band
+for x in (PAIR_X + TAP / 2, pair_right + TAP / 2, slice_end + 0.1):
+    connect("VSS", spine(x, local_band, array_band, "VSS@3", "VSS"), spine(x, local_band, array_band, "VSS@4", "VSS"))
 
 # steering and bit inverters
 # source, control and its complement; the DAC has a CAL inverter of its own

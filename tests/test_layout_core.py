@@ -157,3 +157,82 @@ def test_drawn_sizes_match_the_netlist(core):
     expected[("n", 2.0, 1.0)] += len(core.pair_dummies)
     expected[("p", core.PMOS_W, core.UNIT_L)] += core.PMOS.count("dummy")
     assert Counter(drawn_gates(core.layout, core.layout.top_cell())) == +expected
+
+
+def routed(core, net, layer):
+    shapes = db.Region()
+    for (each_layer, each_net), region in core.canvas.routed.items():
+        if each_net == net and each_layer == layer:
+            shapes += region
+    return shapes.merged()
+
+
+def test_every_array_source_has_a_met1_strap_to_the_rail(core):
+    vss = routed(core, "VSS", "met1")
+    rail = core.ring_bottom + kit.TAP / 2
+    assert len(core.source_straps) == len(core.columns)
+    for c, (x, y) in enumerate(core.source_straps):
+        # on the column's source stripe (the lower end of a series column), down to the rail
+        stripe = core.main[c].sd[0 if c in core.SERIES else 1]
+        assert y == pytest.approx(stripe[1]) and abs(x - stripe[0]) < core.UNIT_W / 2
+        assert (region((x - 0.05, rail, x + 0.05, y)) - vss).is_empty(), c
+    # the straps are separate wires, not a short across the drains' straps
+    drains = db.Region()
+    for net in set(core.DRAIN.values()) - {"VSS"}:
+        drains += routed(core, net, "met1")
+    assert (vss.sized(139) & drains).is_empty()
+
+
+def crossings(core, aggressor, victim):
+    """Places where one net's met2 and the other's met1 cross, either way round."""
+    found = (routed(core, aggressor, "met2") & routed(core, victim, "met1")) + \
+        (routed(core, aggressor, "met1") & routed(core, victim, "met2"))
+    return found.merged().count()
+
+
+@pytest.mark.parametrize("aggressor", ["CAL", "OFFSET"])
+def test_cal_and_offset_cross_ftap_and_fref_alike(core, aggressor):
+    assert crossings(core, aggressor, "FTAP") == crossings(core, aggressor, "FREF") > 0
+
+
+def test_crossings_count_each_strap_over_a_track():
+    canvas = kit.Canvas()
+    wiring = kit.Wiring(canvas)
+    band = kit.Band(2.0, ["D", "A", "C"])
+    wiring.connect("A", kit.strap((1.0, 0.5), band), kit.strap((4.0, 0.5), band))
+    # C climbs past A's track twice, D stops below it
+    wiring.connect("C", kit.strap((2.0, 0.5), band), kit.strap((3.0, 0.5), band))
+    wiring.connect("D", kit.strap((2.5, 0.5), band))
+    wiring.draw(0.0, 5.0)
+    placement = type("Placement", (), {"canvas": canvas})
+    assert crossings(placement, "A", "C") == 2
+    assert crossings(placement, "A", "D") == 0
+
+
+def test_cal_climbs_behind_a_shield(core):
+    cal = routed(core, "CAL", "met1")
+    slice_box = region(core.steering[0].low + core.steering[0].high).sized(600)
+    for net in ("FTAP", "FREF"):
+        near = (cal.sized(500) & routed(core, net, "met1")) - slice_box
+        assert near.is_empty(), net
+
+
+def test_ftap_and_fref_see_the_same_tracks_in_the_local_band(core):
+    band = core.local_band
+    pitch = kit.TRACK_PITCH
+    ftap, fref = band.y["FTAP"], band.y["FREF"]
+    assert fref - ftap == pytest.approx(pitch)
+    below = {net for net, y in band.y.items() if y == pytest.approx(ftap - 2 * pitch)}
+    above = {net for net, y in band.y.items() if y == pytest.approx(fref + 2 * pitch)}
+    assert {net.split("@")[0] for net in below} == {net.split("@")[0] for net in above} == {"VSS"}
+    assert not {net for net, y in band.y.items() if y == pytest.approx(ftap - pitch) or y == pytest.approx(fref + pitch)}
+    # the shields cover FTAP and FREF wherever OFFSET runs beside them
+    def track(net, y):
+        return (routed(core, net, "met2") & region((0, y - 0.05, 1000, y + 0.05))).bbox()
+
+    offset, victim = track("OFFSET", band.y["OFFSET"]), track("FTAP", ftap)
+    left, right = max(offset.left, victim.left) / 1000, min(offset.right, victim.right) / 1000
+    assert right - left > 5
+    shields = routed(core, "VSS", "met2")
+    for y in (ftap - 2 * pitch, fref + 2 * pitch):
+        assert (region((left, y - 0.05, right, y + 0.05)) - shields).is_empty()
