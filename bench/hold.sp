@@ -34,12 +34,17 @@ save v(VDD) v(HALF) v(POR_N) v(RESET_N) v(xdut.bias_ok) i(Vmeter)
 
 * slow ramp up and down
 * The crossings are searched from about 0.65 V up, where the kit cells can drive POR_N at all.
-tran 200n 10.02m 0 1u
+* The step is held to 200 ns because a 1 us step undercounts POR_N pulses of about 100 ns.
+tran 200n 10.02m 0 200n
 meas tran vpor_rise find v(VDD) when v(POR_N)=v(HALF) rise=1 td=2m
 meas tran vpor_fall find v(VDD) when v(POR_N)=v(HALF) fall=1 td=5m
 let top = (time ge 5.005m) and (time le 5.015m)
 let i_hold = mean(i(Vmeter) * top) / mean(top) * 1e6
 print i_hold
+* every POR_N edge of the slow run, counted by eupnea.hold
+set wr_singlescale
+set wr_vecnames
+wrdata hold.dat v(VDD) v(POR_N)
 
 * 10 us ramp from 0 V
 reset

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import cal
+from .hold import ramp_up_edges
 from .measure import code_at, crossings, ratio_crossing
 from .monitor import trim_bits
 from .waves import MeasureError, post_main
@@ -30,6 +31,8 @@ def measure(waves):
     if not lost.any():
         raise MeasureError("the supply never lies between 1.0 and 1.2 V")
     figures["por_ratio_low"] = float(np.max(waves["v(xdut.por_n)"][lost] / vdd[lost]))
+    rises, _ = ramp_up_edges(t, vdd, waves["v(xdut.por_n)"])
+    figures["por_rises"] = len(rises)
     return figures
 
 

@@ -73,20 +73,28 @@ def ramp(instance, kind):
             [[name + "XMNC"], [local + "SCHMITT_N", "VDD"]]]
 
 
-LOGIC_X = 117.0
+LOGIC_X = 119.0
+
+# High-impedance nets: mirror gates, nodes fed through the string's megohms, the detectors' inputs
+# and the ramps. Their tracks lie on the band's side away from the other band, with a VSS track
+# between them and every other net, because a few fF from a logic edge into COPY or SENSE is enough
+# to flip the supply detector near its threshold.
+QUIET = {"VBP", "REPLICA", "STRING10", "COPY", "SENSE", "BIAS_SENSE", "DELAY", "RDELAY"}
+QUIET_CLEAR = 1.05      # a quiet spine from any other column, centre to centre
 
 # Matching: the replica and source stacks are alike (four W=2 L=4 gates, VDD at the left end) and
-# lie side by side in one row, so little gradient lies between them. The copy stack follows, then
-# the long leaker, whose drain ends next to the logic.
+# lie side by side in one row, so little gradient lies between them. The copy stack follows. The
+# bias-valid inverter and the long leaker come next, the leaker turned so that its drain meets the
+# inverter, which keeps BIAS_SENSE and COPY to a few um.
 PMOS_ROW = [
     ("at", 2.5),
     [["XMREPLICA1", "XMREPLICA2", "XMREPLICA3", "XMREPLICA4"], ["VDD", "REPLICA_1", "REPLICA_2", "REPLICA_3", "REPLICA"]],
     [["XMSOURCE1", "XMSOURCE2", "XMSOURCE3", "XMSOURCE4"], ["VDD", "SOURCE_1", "SOURCE_2", "SOURCE_3", "SENSE"]],
     [["XMP1"], ["VDD", "SUPPLY_LOW"]],
     [["XMCOPY1", "XMCOPY2"], ["VDD", "COPY_1", "COPY"]],
-    [["XMLEAK1", "XMLEAK2", "XMLEAK3", "XMLEAK4"], ["VDD", "LEAK_1", "LEAK_2", "LEAK_3", "BIAS_SENSE"]],
-    ("at", LOGIC_X),
     [["XMP3"], ["VDD", "BIAS_VALID"]],
+    [["XMLEAK4", "XMLEAK3", "XMLEAK2", "XMLEAK1"], ["BIAS_SENSE", "LEAK_3", "LEAK_2", "LEAK_1", "VDD"]],
+    ("at", LOGIC_X),
     [["XMP4"], ["VDD", "BIAS_BAD"]],
     [["XMP2"], ["VDD", "SUPPLY_OK"]],
     [["XMP5A", "XMP5B"], ["VDD", "RAW_P", "RAW"]],
@@ -100,16 +108,17 @@ PMOS_ROW = [
     [["XMP12A", "XMP12B"], ["VDD", "TAP_RISE_P", "TAP_RISE"]],
     [["XMP13"], ["VDD", "TAP_FALL"]],
 ]
-# The sinks' SENSE drain sits under the source stack's drain, so SENSE stays a few um long.
+# The sinks' SENSE drain sits under the source stack's drain, so SENSE stays a few um long, and
+# XMVALID sits beside the sinks, under the copy stack's drain.
 NMOS_ROW = [
     ("at", 2.5),
     [["XMHYST"], ["STRING10", "VSS"]],
     ("at", 21.4),
     [["XMCOPY_N", "XMSINK1", "XMSINK2"], ["COPY", "VSS", "SENSE", "VSS"]],
     [["XMN1"], ["VSS", "SUPPLY_LOW"]],
-    ("at", LOGIC_X - 4.0),
-    [["XMVALID"], ["BIAS_SENSE", "VSS"]],
-    [["XMN3"], ["VSS", "BIAS_VALID"]],
+    [["XMVALID"], ["VSS", "BIAS_SENSE"]],
+    [["XMN3"], ["BIAS_VALID", "VSS"]],
+    ("at", LOGIC_X),
     [["XMN4"], ["VSS", "BIAS_BAD"]],
     [["XMN2"], ["VSS", "SUPPLY_OK"]],
     [["XMN5A", "XMN5B"], ["RAW", "VSS", "RAW"]],
@@ -173,12 +182,8 @@ class Plan:
                 raise ValueError(f"{stack['names'][0]} overlaps {previous['names'][-1]}")
 
 
-def pack(extents):
-    """Tracks into as few slots as can hold them; extents are net: (left, right).
-
-    The ports' tracks run from the left edge across most of the cell, so each is put between two
-    slots of local nets, which stop short of the ports' long run, to keep the ports' coupling low.
-    """
+def fill(extents):
+    """Tracks into as few slots as can hold them; extents are net: (left, right)."""
     slots = []
     for net, (left, right) in sorted(extents.items(), key=lambda item: item[1]):
         for slot in slots:
@@ -188,13 +193,29 @@ def pack(extents):
                 break
         else:
             slots.append({"nets": [net], "right": right})
+    return slots
+
+
+def pack(extents, quiet_side):
+    """Slots of one band, bottom to top: the quiet nets' slots at the quiet_side edge ("bottom" or
+    "top"), then VSS alone, then the rest.
+
+    The ports' tracks run from the left edge across most of the cell, so each is put between two
+    slots of local nets, which stop short of the ports' long run, to keep the ports' coupling low.
+    """
+    quiet = fill({net: span for net, span in extents.items() if net in QUIET})
+    slots = fill({net: span for net, span in extents.items() if net not in QUIET and net != "VSS"})
     ports = [slot for slot in slots if set(slot["nets"]) & set(PORTS)]
     local = [slot for slot in slots if slot not in ports]
     order = []
     for k, slot in enumerate(ports):
         order += local[k:k + 1] + [slot]
     order += local[len(ports):]
-    return [" ".join(slot["nets"]) for slot in order]
+    order = [" ".join(slot["nets"]) for slot in order]
+    quiet = [" ".join(slot["nets"]) for slot in quiet]
+    if quiet_side == "bottom":
+        return quiet + ["VSS"] + order
+    return order[::-1] + ["VSS"] + quiet[::-1]
 
 
 def build():
@@ -245,17 +266,24 @@ def build():
     bottom_x = {net: mim_x[net] + caps[net]["w"] + 0.54 for net in caps}
 
     # spines between the bands and drops from the rails, at free columns
-    used = [x for band in straps.values() for xs in band.values() for x in xs]
-    used += [STRING10_X, REPLICA_X, *landing_x.values(), *bottom_x.values()]
+    # A spine crosses both bands, so a quiet one keeps QUIET_CLEAR from every other net's column.
+    used = [(x, net, False) for band in straps.values() for net, xs in band.items() for x in xs]
+    used += [(STRING10_X, "STRING10", False), (REPLICA_X, "REPLICA", False)]
+    used += [(x, net, False) for net, x in landing_x.items()] + [(x, "VSS", False) for x in bottom_x.values()]
     spines, rail_drops = {}, {}
 
-    def free(near):
+    def clear(net, spine, other, other_spine):
+        apart = (net in QUIET) != (other in QUIET) and "VSS" not in (net, other)
+        return QUIET_CLEAR if apart and (spine or other_spine) else STRAP_CLEAR
+
+    def free(near, net, spine=False):
         near = round(near / 0.05) * 0.05
         for step in range(4000):
             for x in (near + step * 0.05, near - step * 0.05):
                 x = round(x, 3)
-                if x > 2.0 and all(abs(x - other) >= STRAP_CLEAR for other in used):
-                    used.append(x)
+                if x > 2.0 and all(abs(x - other) >= clear(net, spine, name, other_spine)
+                                   for other, name, other_spine in used):
+                    used.append((x, net, spine))
                     return x
         raise ValueError(f"no free column near {near}")
 
@@ -267,16 +295,19 @@ def build():
         other = "lower" if rail == "upper" else "upper"
         if straps[other].get(net) and not straps[rail].get(net):
             straps[rail][net] = []
-    for net in sorted(set(straps["lower"]) & set(straps["upper"])):
+    straps["lower"].setdefault("VSS", [])
+    straps["upper"].setdefault("VSS", [])
+    both = sorted(set(straps["lower"]) & set(straps["upper"]), key=lambda net: (net not in QUIET, net))
+    for net in both:
         xs = straps["lower"][net] + straps["upper"][net]
-        x = free((min(xs) + max(xs)) / 2)
+        x = free((min(xs) + max(xs)) / 2, net, spine=True)
         spines[net] = x
         straps["lower"][net].append(x)
         straps["upper"][net].append(x)
     for net, band in (("VDD", "upper"), ("VSS", "lower")):
         if straps[band].get(net):
             xs = straps[band][net]
-            rail_drops[net] = free(min(xs))
+            rail_drops[net] = free(min(xs), net)
             straps[band][net].append(rail_drops[net])
 
     pins = {}
@@ -285,7 +316,16 @@ def build():
         pins[net] = band
         straps[band][net].append(0.0)
 
-    slots = {band: pack({net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in straps[band].items()})
+    # the VSS track of each band runs the whole length of the band's quiet tracks
+    shield = {}
+    for band, nets in straps.items():
+        xs = [x for net, each in nets.items() if net in QUIET for x in each]
+        if xs:
+            shield[band] = (max(0.0, min(xs) - 0.2), max(xs) + 0.2)
+            nets["VSS"] += shield[band]
+
+    slots = {band: pack({net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in straps[band].items()},
+                        "bottom" if band == "lower" else "top")
              for band in straps}
 
     # heights, bottom up
@@ -408,6 +448,9 @@ def build():
         connect("VSS", drop((rail_drops["VSS"], n_rail + TAP / 2), lower_band))
     for net, band in pins.items():
         connect(net, edge_pin(bands[band], "left"))
+    for band, (left, right) in shield.items():
+        y = bands[band].y["VSS"]
+        connect("VSS", wire("met2", left, y - WIRE / 2, right, y + WIRE / 2))
 
     wiring.draw(0.0, width)
     canvas.check_routing()
@@ -416,7 +459,8 @@ def build():
     cell = layout.create_cell("ew_hold")
     canvas.finish(layout, cell)
     return {"layout": layout, "cell": cell, "devices": devices, "placed": placed, "pmos": pmos, "nmos": nmos,
-            "units": units, "string": string, "mims": mims, "width": width, "height": height}
+            "units": units, "string": string, "mims": mims, "width": width, "height": height,
+            "bands": bands, "routed": canvas.routed}
 
 
 def main():
