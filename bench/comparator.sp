@@ -56,9 +56,10 @@ let half = v(vdd)/2
 set half = "$&half"
 set supply = "$&v(vdd)"
 
-* input offset at six codes, CAL low, by bisection of VTAP
-* Codes 15 and 16 straddle the MSB change, the worst step of the DAC.
-foreach code 16 15 0 8 24 31
+* input offset at ten codes, CAL low, by bisection of VTAP
+* Codes 15 and 16 straddle the MSB change, the worst step of the DAC. The pairs 4 and 5, 27 and 28
+* place the model testbench's searches near both ends of the range.
+foreach code 16 15 0 8 24 31 4 5 27 28
   let bit4 = floor($code/16)
   let rest = $code - 16*bit4
   let bit3 = floor(rest/8)
@@ -79,7 +80,31 @@ foreach code 16 15 0 8 24 31
   alter @vd0[dc] = $&level
   set low = -0.04
   set high = 0.04
-  repeat 17
+  set steps = 17
+
+  * Codes 4 and 5 are searched between the offsets of codes 0 and 8, and 27 and 28 between those
+  * of 24 and 31, in 12 steps of the bracket (about 2 uV) to save ops.
+  if $code gt 0
+    if $code lt 8
+      let edge = ($offset0)/1000
+      set low = "$&edge"
+      let edge = ($offset8)/1000
+      set high = "$&edge"
+      set steps = 12
+    end
+  end
+  if $code gt 24
+    if $code lt 31
+      let edge = ($offset24)/1000
+      set low = "$&edge"
+      let edge = ($offset31)/1000
+      set high = "$&edge"
+      set steps = 12
+    end
+  end
+
+  set count = 0
+  while $count lt $steps
     let middle = (($low) + ($high))/2
     set trial = "$&middle"
     let tap = 0.9 + middle
@@ -90,6 +115,8 @@ foreach code 16 15 0 8 24 31
     else
       set low = $trial
     end
+    let next = $count + 1
+    set count = "$&next"
   end
   let offset = 500*(($low) + ($high))
   set offset$code = "$&offset"
@@ -194,6 +221,10 @@ echo "offset0_mv = $offset0"
 echo "offset8_mv = $offset8"
 echo "offset24_mv = $offset24"
 echo "offset31_mv = $offset31"
+echo "offset4_mv = $offset4"
+echo "offset5_mv = $offset5"
+echo "offset27_mv = $offset27"
+echo "offset28_mv = $offset28"
 echo "lsb_mv = $&lsb"
 echo "range_mv = $&range"
 echo "msb_step_mv = $&msb_step"

@@ -7,7 +7,10 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from . import monitor
+from .measure import code_at, ratio_crossing
 from .run import ROOT, check_log, link_image, run_ngspice, substitute
 from .waves import MeasureError, parse_figures, print_figures, read_wrdata
 
@@ -17,6 +20,9 @@ SWEEP_LINE = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s*$")
 
 # the transistors run bench/monitor.sp up to the end of its slow fall
 FALL_STOP = "185u"
+
+# the shifted model runs stop once the code has been read
+SEARCH_STOP = "62u"
 
 
 def require(figures, names, deck):
@@ -96,17 +102,74 @@ def parameters(blocks):
     }
 
 
+# codes at which the model's offset is held against the core's
 OFFSET_CODES = (0, 8, 24, 31)
 
+# The shifted searches put the core's balance with CAL high halfway between each pair's offsets.
+SHIFT_PAIRS = {"low": (4, 5), "high": (27, 28)}
 
-def offset_error(params, comparator):
-    """Largest distance, in the model's code steps, between the model's offset and the core's static
-    offset through the tap at codes 0, 8, 24 and 31, where a DAC that bows away from the model's
-    straight line shows."""
-    measured = require(comparator, [f"offset{code}_mv" for code in OFFSET_CODES], "comparator.sp")
-    code_step = 2.0 * params["step"]
-    return max(abs(params["os0"] + (2 * code - 31) * params["step"] - offset * 1e-3) / code_step
-               for code, offset in zip(OFFSET_CODES, measured))
+# codes of bench/comparator.sp's static offsets, leaving out 15 and 16, which it prints under other names
+STATIC_CODES = (0, 4, 5, 8, 24, 27, 28, 31)
+
+
+def static_offsets(figures, codes, deck):
+    """Offsets in mV keyed by code, from the offsetN_mv figures of a deck."""
+    return dict(zip(codes, require(figures, [f"offset{code}_mv" for code in codes], deck)))
+
+
+def code_step(core):
+    """The core's mean code step at the input (mV), from codes 0 and 31."""
+    step = (core[31] - core[0]) / 31.0
+    if step <= 0:
+        raise MeasureError(f"the core's offset falls from {core[0]:.4g} mV at code 0 to {core[31]:.4g} mV at code 31")
+    return step
+
+
+def offset_error(model_offsets, core):
+    """Largest distance between the model's offset and the core's at OFFSET_CODES, in the core's code
+    steps. Both are static offsets with CAL low, found by bisection of the tap against VREF."""
+    step = code_step(core)
+    return max(abs(model_offsets[code] - core[code]) for code in OFFSET_CODES) / step
+
+
+def search_shift(core, pair, os_cal_mv):
+    """Extra input offset (mV) that puts the core's balance with CAL high halfway between the offsets
+    of the two codes in pair."""
+    lower, upper = pair
+    return -0.5 * (core[lower] + core[upper]) - os_cal_mv
+
+
+def expected_code(core, os_cal_mv, shift_mv):
+    """The code that the core's static offsets give for an extra input offset of shift_mv.
+
+    With CAL high both gates sit on VREF and the offset moves by os_cal, so CMP reads high wherever
+    offset + os_cal + shift is negative. The search ends on the largest such code. It is located only
+    when the next code up was measured too, or at either end of the range.
+    """
+    codes = sorted(core)
+    for lower, upper in zip(codes, codes[1:]):
+        if core[upper] <= core[lower]:
+            raise MeasureError(f"the core's offset does not rise from code {lower} to code {upper}")
+    high = [code for code in codes if core[code] + os_cal_mv + shift_mv < 0]
+    if not high:
+        if codes[0] != 0:
+            raise MeasureError(f"CMP is low at code {codes[0]}, and code 0 was not measured")
+        return 0
+    code = high[-1]
+    if code != 31 and code + 1 not in core:
+        above = codes[codes.index(code) + 1]
+        raise MeasureError(f"the search ends between codes {code} and {above}, which the static offsets do not locate")
+    return code
+
+
+def search_code(waves):
+    """Trim code that a model run leaves after its calibration, at the monitor's code time."""
+    t, vdd = waves["time"], waves["v(vdd)"]
+    t_hold = ratio_crossing(t, vdd, np.ones_like(vdd), 1.1, rising=True, what="the supply")
+    t_done, _, _ = monitor.calibration(waves, start=t_hold)
+    if t_done > monitor.CODE_TIME:
+        raise MeasureError(f"CAL_DONE rises at {t_done * 1e6:.1f} us, after the code is read")
+    return code_at(t, monitor.trim_bits(waves), vdd, monitor.CODE_TIME)
 
 
 def model_card(params, vdd):
@@ -168,6 +231,45 @@ class Folder:
         return run_ngspice(self.path, name)
 
 
+def model_checks(folder, params, core, vdd):
+    """The model's own offsets against the core's, and its searches with os0 shifted towards both
+    ends of the range against the codes that the core's offsets give for the same shift.
+
+    Returns the figures and the reasons for those that could not be measured.
+    """
+    figures = {}
+    problems = []
+    os_cal_mv = params["os_cal"] * 1e3
+
+    tap = vdd * params["ratio_rise"]
+    try:
+        text = folder.run(folder.write("model_offset.sp", "model_offset.sp", cells=False,
+                                       replace=[(".param tap=0.9", f".param tap={tap:.9g}")]))
+        model_offsets = static_offsets(parse_figures(text), OFFSET_CODES, "model_offset.sp")
+        figures.update({f"model_offset{code}_mv": offset for code, offset in model_offsets.items()})
+        figures["offset_error_lsb"] = offset_error(model_offsets, core)
+    except MeasureError as error:
+        problems.append(f"model offsets: {error}")
+
+    for end, pair in SHIFT_PAIRS.items():
+        shift = search_shift(core, pair, os_cal_mv)
+        figures[f"shift_{end}_mv"] = shift
+        card = f"model_card_{end}.spice"
+        (folder.path / card).write_text(model_card(dict(params, os0=params["os0"] + shift * 1e-3), vdd))
+        try:
+            folder.run(folder.write("model.sp", f"model_{end}.sp", cells=False,
+                                    replace=[(".include model_card.spice", f".include {card}"),
+                                             ("tran 5n 345u", f"tran 5n {SEARCH_STOP}"),
+                                             ("model.dat", f"model_{end}.dat")]))
+            figures[f"shift_{end}_code"] = search_code(read_wrdata(folder.path / f"model_{end}.dat", monitor.SIGNALS))
+            figures[f"shift_{end}_expected"] = expected_code(core, os_cal_mv, shift)
+        except MeasureError as error:
+            problems.append(f"search with os0 shifted {shift:+.3f} mV: {error}")
+            continue
+        figures[f"shift_{end}_error"] = abs(figures[f"shift_{end}_code"] - figures[f"shift_{end}_expected"])
+    return figures, problems
+
+
 def measure(folder, vdd):
     fall = folder.start(folder.write("monitor.sp", "transistor_fall.sp",
                                      replace=[("tran 5n 345u", f"tran 5n {FALL_STOP}"),
@@ -188,6 +290,8 @@ def measure(folder, vdd):
         (folder.path / "model_card.spice").write_text(model_card(params, vdd))
         folder.run(folder.write("model.sp", "model.sp", cells=False))
         levels = sweep_levels(folder.run(folder.write("model_sweep.sp", "model_sweep.sp", cells=False)))
+        core = static_offsets(blocks["comparator"], STATIC_CODES, "comparator.sp")
+        checks, check_problems = model_checks(folder, params, core, vdd)
         folder.finish(fall)
     finally:
         if fall[0].poll() is None:
@@ -207,7 +311,8 @@ def measure(folder, vdd):
     figures["transistor_code"] = transistor_figures["code"]
     if figures["code"] is not None:
         figures["code_error"] = abs(figures["code"] - transistor_figures["code"])
-    figures["offset_error_lsb"] = offset_error(params, blocks["comparator"])
+    figures.update(checks)
+    problems = problems + check_problems
     if figures["vtrip_fall"] is not None:
         figures["trip_error"] = abs(figures["vtrip_fall"] - transistor_figures["vtrip_fall"]) * 1e3
     figures.update({

@@ -1,16 +1,22 @@
 import math
+import pathlib
 
+import numpy as np
 import pytest
 
 from eupnea import model
 from eupnea.waves import MeasureError, parse_figures
+from synthetic import monitor_waves
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # figures as the block decks print them, near the tt run
 BLOCKS = {
     "divider": {"ratio_fall": 0.58064, "ratio_rise": 0.56989, "i_div": 1.5},
     "comparator": {"offset_mv": 1.2, "msb_step_mv": 0.8, "range_mv": 15.5, "lsb_mv": 0.96,
                    "t_decide_us": 1.2, "iq_core": 2.0, "iq_stage2": 0.4, "offset0_mv": -14.7,
-                   "offset8_mv": -7.2, "offset24_mv": 8.4, "offset31_mv": 16.3},
+                   "offset4_mv": -10.6, "offset5_mv": -9.7, "offset8_mv": -7.2, "offset24_mv": 8.4,
+                   "offset27_mv": 11.5, "offset28_mv": 12.5, "offset31_mv": 16.3},
     "hold": {"vpor_rise": 1.38, "vpor_fall": 1.36},
     "release": {"assert_ns": 3.0, "release_us": 1.5, "i_hold": 0.5, "i_bias": 0.6},
     "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
@@ -50,26 +56,138 @@ def test_calibration_shift_follows_the_measured_step():
     assert small["os_cal"] - large["os_cal"] == pytest.approx(1.5 * 0.4e-3)
 
 
+# a core whose code step at the input is exactly 1 mV, with its balance between codes 15 and 16
+LINEAR_CORE = {code: code - 15.5 for code in model.STATIC_CODES}
+
+
+def line_offsets(weights=(1, 2, 4, 8, 16), os0=0.0, step=0.5):
+    """Offsets (mV) of a model whose DAC has the given bit weights, at OFFSET_CODES."""
+    return {code: os0 + (2 * sum(w for bit, w in enumerate(weights) if code >> bit & 1) - 31) * step
+            for code in model.OFFSET_CODES}
+
+
+def test_static_offsets_reads_every_code():
+    core = model.static_offsets(BLOCKS["comparator"], model.STATIC_CODES, "comparator.sp")
+    assert core[4] == -10.6 and core[28] == 12.5 and sorted(core) == list(model.STATIC_CODES)
+
+
+def test_static_offsets_needs_every_code():
+    comparator = dict(BLOCKS["comparator"])
+    del comparator["offset27_mv"]
+    with pytest.raises(MeasureError, match="offset27_mv"):
+        model.static_offsets(comparator, model.STATIC_CODES, "comparator.sp")
+
+
+def test_code_step_known_answer():
+    assert model.code_step(LINEAR_CORE) == pytest.approx(1.0)
+    assert model.code_step({0: -7.75, 31: 7.75}) == pytest.approx(0.5)
+
+
+def test_code_step_of_a_reversed_core_fails():
+    with pytest.raises(MeasureError, match="falls"):
+        model.code_step({0: 15.5, 31: -15.5})
+
+
 def test_offset_error_known_answer():
-    # os0 0.8 mV, half step 0.5 mV: the model gives -14.7, -6.7, 9.3 and 16.3 mV at codes 0, 8, 24, 31
-    comparator = blocks()["comparator"]
-    params = model.parameters(blocks())
-    assert model.offset_error(params, comparator) == pytest.approx(0.9)
+    assert model.offset_error(line_offsets(), LINEAR_CORE) == pytest.approx(0.0)
+    # 0.3 mV off at code 24 on a 1 mV step, then the same on a 0.5 mV step
+    assert model.offset_error({**line_offsets(), 24: 8.8}, LINEAR_CORE) == pytest.approx(0.3)
+    half_step = {code: 0.5 * offset for code, offset in LINEAR_CORE.items()}
+    assert model.offset_error(line_offsets(step=0.25, os0=0.15), half_step) == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("code,shift", [(0, -2.0), (31, 2.0), (8, 1.5), (24, -1.2)])
-def test_offset_error_takes_the_worst_code_either_sign(code, shift):
-    comparator = dict(blocks()["comparator"], offset8_mv=-6.7, offset24_mv=9.3)
-    comparator[f"offset{code}_mv"] += shift
-    params = model.parameters(blocks())
-    assert model.offset_error(params, comparator) == pytest.approx(abs(shift) / 1.0)
+def test_offset_error_of_a_halved_bit_three():
+    # 8.0*b3 written as 4.0*b3 moves codes 8, 24 and 31 down by four code steps
+    assert model.offset_error(line_offsets(weights=(1, 2, 4, 4, 16)), LINEAR_CORE) == pytest.approx(4.0)
 
 
-def test_offset_error_needs_every_code():
-    comparator = blocks()["comparator"]
-    del comparator["offset24_mv"]
+def test_offset_error_of_a_doubled_step():
+    # a model step twice the core's puts code 0 and 31 15.5 code steps away
+    assert model.offset_error(line_offsets(step=1.0), LINEAR_CORE) == pytest.approx(15.5)
+
+
+@pytest.mark.parametrize("first,second", [((0, -0.4), (31, 0.7)), ((31, 0.4), (0, -0.7)),
+                                          ((8, 0.7), (24, -0.4)), ((24, -0.7), (8, 0.4))])
+def test_offset_error_takes_the_worst_code_either_order(first, second):
+    offsets = line_offsets()
+    for code, error in (first, second):
+        offsets[code] += error
+    assert model.offset_error(offsets, LINEAR_CORE) == pytest.approx(0.7)
+
+
+def test_search_shift_known_answer():
+    # halfway between -11.5 and -10.5 mV, less a -1.5 mV shift with CAL high
+    assert model.search_shift(LINEAR_CORE, (4, 5), -1.5) == pytest.approx(12.5)
+    assert model.search_shift(LINEAR_CORE, (27, 28), -1.5) == pytest.approx(-10.5)
+
+
+@pytest.mark.parametrize("pair", [(4, 5), (27, 28)])
+def test_expected_code_at_the_shift_of_a_pair(pair):
+    shift = model.search_shift(LINEAR_CORE, pair, -1.5)
+    assert model.expected_code(LINEAR_CORE, -1.5, shift) == pair[0]
+
+
+def test_expected_code_takes_the_calibration_shift_into_account():
+    # With no extra offset the balance sits at 15.5 through the tap, and CAL high lowers the offset by
+    # 1.5 code steps, so codes up to 16 read high.
+    every_code = {code: code - 15.5 for code in range(32)}
+    assert model.expected_code(every_code, -1.5, 0.0) == 16
+    assert model.expected_code(every_code, 0.0, 0.0) == 15
+    # a larger offset gives a lower code
+    assert model.expected_code(every_code, -1.5, 1.2) == 15
+    assert model.expected_code(every_code, -1.5, -1.2) == 18
+
+
+def test_expected_code_at_both_ends():
+    assert model.expected_code(LINEAR_CORE, 0.0, 20.0) == 0
+    assert model.expected_code(LINEAR_CORE, 0.0, -20.0) == 31
+
+
+def test_expected_code_between_codes_not_measured_fails():
+    # the balance falls between codes 8 and 24, and no code between them was measured
+    with pytest.raises(MeasureError, match="codes 8 and 24"):
+        model.expected_code(LINEAR_CORE, 0.0, 4.0)
+
+
+def test_expected_code_of_a_core_that_does_not_rise_fails():
+    with pytest.raises(MeasureError, match="code 4 to code 5"):
+        model.expected_code({**LINEAR_CORE, 5: -12.0}, 0.0, 12.0)
+
+
+def test_search_code_reads_the_code_after_calibration():
+    assert model.search_code(monitor_waves(code=4)) == 4
+    assert model.search_code(monitor_waves(code=27)) == 27
+
+
+def test_search_code_without_calibration_end_fails():
+    waves = monitor_waves(code=4)
+    waves["v(xdut.cal_done)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="CAL_DONE"):
+        model.search_code(waves)
+
+
+def test_search_code_after_a_late_calibration_fails():
+    with pytest.raises(MeasureError, match="after the code is read"):
+        model.search_code(monitor_waves(code=4, done=61e-6))
+
+
+def test_model_offset_deck_output():
+    figures = parse_figures((CASES / "model_offset.log").read_text())
+    offsets = model.static_offsets(figures, model.OFFSET_CODES, "model_offset.sp")
+    # os0 0.8 mV and a half step of 0.5 mV in the card of that run
+    assert offsets == pytest.approx({0: -14.7, 8: -6.7, 24: 9.3, 31: 16.3}, abs=1e-3)
+
+
+def test_model_offset_deck_out_of_its_bracket_fails():
+    figures = parse_figures((CASES / "model_offset_bracket.log").read_text())
+    with pytest.raises(MeasureError, match="offset8_mv, offset24_mv, offset31_mv"):
+        model.static_offsets(figures, model.OFFSET_CODES, "model_offset.sp")
+
+
+def test_model_offset_deck_garbled_output_fails():
+    text = (CASES / "model_offset.log").read_text().replace("offset24_mv = 9.30024", "offset24_mv = 9.30.024")
     with pytest.raises(MeasureError, match="offset24_mv"):
-        model.offset_error(model.parameters(blocks()), comparator)
+        model.static_offsets(parse_figures(text), model.OFFSET_CODES, "model_offset.sp")
 
 
 def test_fit_in_either_order_of_edges():
