@@ -77,7 +77,7 @@ CROSSING_BENCHES := monitor comparator hold startup bias_loop divider droop
 .PHONY: crossings
 crossings: all deps
 	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
-		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) -j 6 --out build/crossings/$$bench \
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
 	done; exit $$status
