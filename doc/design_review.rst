@@ -268,3 +268,112 @@ on the power-amplifier channel are not yet handled and are not in this table.
        and 0.035% extracted (0.55 mV at the trip), from ``make divider-mismatch`` on commit c71c3ce.
      - ``make divider-mismatch``, recorded in ``doc/records.rst``; ``tests/test_layout_divider.py``;
        the mismatch rows with the divider extracted
+
+Review of every block drawn
+---------------------------
+
+With all five analog blocks drawn, the drawing scripts and their GDS were read again (devices, nets
+and centroids measured with klayout.db), together with the extracted wiring, the testbenches and
+measurements behind the E rows, and the list of open items. The review also ran the hold testbench
+with every POR_N edge counted, a model with one DAC weight halved, misspelt instance parameters and
+the divider over 600 mismatch samples. The findings are G1 to G6 and five minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In the drawn hold block COPY ran on metal 2 beside POR_N for 93 um (9.06 fF). On the hold
+       testbench's 0.35 mV/us ramp at tt, POR_N rose 22 times between 1.383 and 1.423 V, and on the
+       sag testbench's power-up 2, 2 and 3 times at tt, ss_cold and ff_hot. No row counted the
+       edges.
+     - Serious
+     - The quiet nets (COPY, SENSE, BIAS_SENSE, DELAY, RDELAY, REPLICA, STRING10, VBP) lie at the
+       outer edge of each band behind a VSS track, their spines keep 1.05 um from other columns,
+       and XMVALID sits beside the sinks, so COPY is about 30 um long. POR_N to COPY is now
+       0.06 fF.
+     - rows ``por_rises`` and ``por_falls_rising`` at every corner in the hold block's own
+       configuration and in the monitor's, ``sag_por_rises``; the fault ``hold_copy_beside_por``;
+       the quiet-net check in ``tests/test_layout_hold.py``
+   * - G2
+     - The drawn cells have no common frame (rails on different metals, no outline, pins on every
+       side), so the macro can't be joined by a short script.
+     - Serious
+     - Left for the macro, where every cell moves onto one frame. The hold block already keeps the
+       frame's quiet-net rule.
+     - not yet covered
+   * - G3
+     - With ``8.0*b3`` written ``4.0*b3`` in the model every model row passed, because
+       ``model_offset`` compared the line through os0 and step with the figures it was built from,
+       and every corner calibrates to code 16.
+     - Serious
+     - The model testbench bisects the Verilog-A's own offset at codes 0, 8, 24 and 31 with CAL low
+       and compares it with the core's. Two more searches shift os0 so that the core balances
+       between codes 4 and 5 and between 27 and 28, and each code is held against the code that
+       the core's static offsets give (the comparator testbench gains codes 4, 5, 27 and 28).
+     - rows ``model_offset``, ``model_code_low`` and ``model_code_high`` at every corner; the fault
+       ``model_dac_weight_half`` misses all three at every corner (4.05 LSB, codes 8 and 31 against
+       4 and 27)
+   * - G4
+     - ``add=0.12`` or ``Wx=0.84`` on a kit device simulates with no message, and LVS does not
+       compare ad, as, pd or ps.
+     - Serious
+     - A test reads every kit-device instance in ``spice/``, ``bench/`` and ``model/`` and fails on a
+       key outside the device's own set, on a MOSFET without w, l, ad, as, pd and ps, and on a kit
+       device that it does not know.
+     - ``tests/test_instances.py`` with the case ``tests/cases/misspelt_instance_keys.sp``
+   * - G5
+     - The crossings ran before the divider was resized and stage 2, the bias and the hold block
+       were drawn, and the datasheet's table, model parameters and plots come from a run before the
+       E repairs, while the list of open items was empty.
+     - Serious
+     - ``make crossings`` was run again with every block drawn and is recorded with its commit. The
+       datasheet and the records that predate the drawn blocks are listed in ``signoff/pending``
+       until they are redone.
+     - the Crossings record; ``signoff/pending``
+   * - G6
+     - The stage-2 and core testbenches biased their block from ideal 100 nA sources and drove the
+       code lines from ideal sources, and the stage-2 testbench was DC only.
+     - Minor
+     - Both testbenches take their bias from the drawn ew_bias and their code and control lines
+       through kit buffers. The core drives the drawn stage 2, and stage 2 drives the drawn hold
+       block and the logic's buffer, with a transient that measures its delay into that load.
+     - ``core_range`` in the core's configuration; ``stage2_threshold`` and ``stage2_delay`` in
+       stage 2's
+   * - Minor
+     - ``droop_reset_supply``'s 1.30 V lower limit can't bind on a droop that stops at 1.40 V.
+     - Minor
+     - The row's text now says that its lower limit does not bind and that ``reset_delay`` holds
+       the late side.
+     - row ``droop_reset_supply``
+   * - Minor
+     - ew_bias's PMOS diodes sat 51 um from the ratio units' centroid, and the NMOS diodes and sinks
+       were placed AABB.
+     - Minor
+     - One PMOS diode strip beyond each end of the ratio strip, mirror images of each other, and
+       the NMOS diodes and sinks in D S S D order.
+     - ``tests/test_layout_bias.py``
+   * - Minor
+     - The divider's hysteresis unit sat at column 92 of 93, so the rising tap's groups were 1.3 um
+       off centre (130 ppm for a 1%/100 um gradient).
+     - Minor
+     - The hysteresis unit is in the middle of the row and three pairs about it are split
+       crosswise, so both taps divide the string into groups of one centroid.
+     - ``tests/test_layout_divider.py``
+   * - Minor
+     - CAL and OFFSET coupled 0.67 and 0.84 fF into FTAP against 0.11 and 0.12 fF into FREF.
+     - Minor
+     - CAL climbs behind a VDD shield and crosses FTAP and FREF three times each, and OFFSET lies
+       behind VSS tracks on both sides of the pair. The extraction gives 0.22 and 0.15 fF for CAL
+       and 0.20 and 0.17 fF for OFFSET. About 0.05 fF of CAL's difference was not traced.
+     - ``tests/test_layout_core.py`` (equal crossings, the shield, the tracks beside FTAP and FREF)
+   * - Minor
+     - The core's NMOS sources ran on li with no strap (about 21 uV at the input).
+     - Minor
+     - A metal 1 strap runs from every array column's source to the VSS rail.
+     - ``tests/test_layout_core.py``

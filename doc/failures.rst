@@ -237,3 +237,32 @@ tt,ss_cold,ff_hot`` with every block extracted). On the same runs the mean suppl
 1.5, 2, 2.5 and 3 us after the release to 60 us agrees within 0.1% at all three corners (4.500 to
 4.502 uA at tt, 3.620 to 3.623 uA at ss_cold, 5.989 to 5.991 uA at ff_hot), so the release filter's
 crossover current is over within 1 us. The window now opens 2 us after the release.
+
+POR_N chatter at release in the drawn hold block
+------------------------------------------------
+
+In the first drawing of ew_hold, COPY (the gate of the NMOS copy mirror) ran on metal 2 beside
+POR_N for 93 um, 9.06 fF between them. When POR_N rose, COPY stepped by about 37 mV, SENSE fell from
+1.22 to 0.50 V, SUPPLY_LOW cleared the release delay and POR_N fell again 110 ns later. On the hold
+testbench's 0.35 mV/us ramp at tt this repeated after every 5 us release delay, 22 rises between
+1.383 and 1.423 V, and on the sag testbench's power-up POR_N rose 2, 2 and 3 times at tt, ss_cold
+and ff_hot. RESET_N stayed low throughout because CAL_DONE was low, and the rows measured only the
+first rise, so nothing failed. The same runs on the schematics gave one rise.
+
+The quiet nets of the block now lie at the outer edge of each band behind a VSS track, and XMVALID
+sits beside the sinks, which cuts COPY to about 30 um and its coupling to POR_N to 0.06 fF. POR_N
+then rises once at every corner on both testbenches (``signoff run signoff/ew_hold.toml`` and
+``signoff sim signoff/eupnea.toml sag`` at the three corners, commit b8c08d3). The hold testbench
+runs its slow ramp with a 200 ns step, because a 1 us step counted only 9 of the 22 rises.
+
+Model DAC compared at code 16 only
+---------------------------------
+
+``model_offset`` compared the straight line through os0 and step with the comparator figures that
+the line was built from, so it checked the transistors' DAC against itself, and every corner
+calibrated to code 16, where ``model_code`` can't see a wrong bit weight. With bit 3 of the
+Verilog-A weighted 4 in place of 8, every model row passed. The model testbench now bisects the
+model's own offset at codes 0, 8, 24 and 31 and runs two searches with os0 shifted towards codes 4
+and 27, each held against the core. On commit 1db5067 the sound model is within 0.080 to 0.085 of
+a code step at tt, ss_cold and ff_hot and finds codes 4 and 27 exactly, and the halved bit gives
+4.05 steps and codes 8 and 31 at every corner (``signoff sim signoff/eupnea.toml model``).

@@ -152,10 +152,17 @@ ratio over its mean.
    * - w=1 l=38.6 units, extracted (commit c71c3ce)
      - 0.035%
      - 0.55
+   * - w=1 l=38.6 units, hysteresis unit in the middle, extracted (commit 074a287)
+     - 0.030%
+     - 0.47
 
 With the default seed the same runs gave 0.081% before the change, and 0.038% on the schematic and
 0.037% extracted after it. The extracted netlist lists its devices in another order and holds the
 two end dummies, so the same seed draws other values for it.
+
+Moving the hysteresis unit to the middle of the row changed only the drawing, so the schematic
+draws the same values as before (0.031%). The extracted figure of commit 074a287 comes from a
+netlist with the units in another order, so it is a new draw and not a measured improvement.
 
 Offset spread of the mended core
 --------------------------------
