@@ -160,21 +160,22 @@ shared primitives of `layout/kit.py` (a MOSFET strip, a straight res_high_po uni
 cap_mim_m3_1). Each script reads its device sizes from the block's netlist, the devices are joined
 by straight segments listed net by net, and the ports are labelled on metal at the cell's edge.
 Each block has its own configuration of kind analog, `signoff/ew_BLOCK.toml`, with DRC in both
-decks, LVS, extraction and one row on the block alone, and in `signoff/eupnea.toml` every testbench
+decks, LVS, extraction and its rows on the block alone, and in `signoff/eupnea.toml` every testbench
 simulates the extracted netlists of all five. The top level keeps its estimated wire loads between
 the blocks.
 
 | Block | Size, um | What the drawing keeps | Own row |
 |---|---|---|---|
-| ew_core | 62.2 by 54.7 | Input pair ABBA over BAAB in a closed tap ring, with end dummies; folding sources interdigitated in one n-well row between dummies; all 64 NMOS units in one array with a ring of dummies, the DAC diodes at its centre and bits 4, 3 and 2 about them; CAL more than 2 um from the pair; FTAP and FREF side by side | half the trim range at the input |
-| ew_divider | 153.1 by 48.5 | 93 units of w=1 l=38.6 in one row, mirrored about its middle so that the 54 lower and 39 upper units share one centroid, a dummy at each end, both taps beside the mux | falling tap ratio |
-| ew_stage2 | 9.7 by 6.8 | a short input wire | input threshold |
-| ew_bias | 221.1 by 79.1 | the loop, start-up and cascode parts as cells of their own; ratio units in one well strip with end dummies; long resistor units as straight stripes joined at alternate ends with a dummy stripe at each side | start-up supply, loop gain |
-| ew_hold | 212.3 by 34.7 | replica and source stacks of the supply detector side by side; the resistor string as straight stripes with a dummy stripe at each side; each MIM in its own area | POR_N release |
+| ew_core | 62.2 by 56.2 | Input pair ABBA over BAAB in a closed tap ring, with end dummies; folding sources interdigitated in one n-well row between dummies; all 64 NMOS units in one array with a ring of dummies, the DAC diodes at its centre and bits 4, 3 and 2 about them, every column's source strapped to VSS on metal 1; CAL more than 2 um from the pair, behind a VDD shield, crossing FTAP and FREF alike; FTAP and FREF side by side between VSS tracks | half the trim range at the input |
+| ew_divider | 153.1 by 51.4 | 93 units of w=1 l=38.6 in one row, the hysteresis unit in the middle, placed so that both taps divide the string into groups of one centroid, a dummy at each end | falling tap ratio |
+| ew_stage2 | 9.7 by 6.8 | a short input wire | input threshold, delay into the hold block |
+| ew_bias | 221.1 by 79.1 | the loop, start-up and cascode parts as cells of their own; ratio units in one well strip with end dummies and a PMOS diode beyond each end; NMOS diodes and sinks in D S S D order; long resistor units as straight stripes joined at alternate ends with a dummy stripe at each side | start-up supply, loop gain |
+| ew_hold | 212.3 by 36.1 | replica and source stacks of the supply detector side by side; the resistor string as straight stripes with a dummy stripe at each side; each MIM in its own area; the detector's high-impedance nets behind a VSS track, away from every logic wire | POR_N release, POR_N rises on a slow ramp |
 
-`tests/test_layout_core.py` computes the core's matched groups' centroids and end balance from the
-script's placement, and each other block's test checks the drawn sizes against its netlist.
-`layout/render.py` made the pictures from the GDS.
+Each block's layout test checks the drawn sizes against its netlist. The tests of the core, the
+divider and the bias also compute the matched groups' centroids from the script's placement, and
+the hold block's test finds every high-impedance track that runs beside another net with no VSS
+shape between them. `layout/render.py` made the pictures from the GDS.
 
 ![ew_core layout](doc/ew_core_layout.png)
 
