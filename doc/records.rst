@@ -195,3 +195,98 @@ first drawn. The draws differ between the two netlists, so the samples do not ma
    * - Calibrated codes
      - 9 to 20
      - 11 to 19
+
+CI time
+-------
+
+The CI run of commit d594e49 (``.ci/run`` on a clean clone, 8 cores, nothing else running) took
+4859 s for ``make test``. The table gives the wall time of each testbench's runs in that run, taken
+from the times of the files in its run folders, with every core busy for most of it. The model
+testbench runs two simulations at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 15 15 15
+
+   * - Testbench
+     - Runs
+     - Mean, s
+     - Longest, s
+     - Sum, s
+   * - mismatch
+     - 30
+     - 501
+     - 590
+     - 15024
+   * - deepdroop
+     - 3
+     - 807
+     - 842
+     - 2422
+   * - sag
+     - 3
+     - 711
+     - 750
+     - 2133
+   * - comparator
+     - 6
+     - 288
+     - 460
+     - 1731
+   * - model
+     - 3
+     - 477
+     - 505
+     - 1431
+   * - monitor
+     - 3
+     - 438
+     - 452
+     - 1313
+   * - cal
+     - 3
+     - 333
+     - 346
+     - 1000
+   * - caldip
+     - 3
+     - 328
+     - 369
+     - 984
+   * - slowstart
+     - 3
+     - 323
+     - 351
+     - 968
+   * - hold
+     - 3
+     - 155
+     - 198
+     - 465
+   * - flow
+     - 1
+     - 187
+     - 187
+     - 187
+
+The other testbenches took under 40 s a run. The rows took 3796 s, the four planted faults 681 s
+(the two that move model rows rerun the model testbench at every corner), and the five block
+configurations about 6 minutes after them. The deep droop testbench, whose rows came last, started
+only after 49 minutes and ran alone at the end, so the rows of the longest testbenches now lead the
+project's rows.
+
+A mismatch sample is 375 us of the whole monitor, about 1.3 s of wall time a simulated us with all
+cores busy. Run as two samples of each commit side by side (``signoff sim signoff/eupnea.toml
+mismatch --corner ss_cold --samples 2 -j 2`` in clean clones), a sample took 5.4 minutes of CPU on
+commit d594e49 and 5.0 minutes on commit fa1c428, before the hold block was redrawn and the core,
+divider and bias drawings were mended. The CI run of commit 33e8377 on an earlier machine took
+1362 s for all of the checks of that commit, so most of the difference lies in the machine and not
+in the repairs.
+
+The second channel adds a calibration of the second core and one slow fall of VPA to every
+mismatch sample. At this speed each simulated microsecond of a sample costs about 1.3 s, and 30
+samples on 8 cores add about 5 s of CI time for each microsecond added to the testbench. A second
+search of 40 us and a fall of 60 mV at 1 mV/us with 10 us to settle, about 110 us in all, would add
+about 150 s a sample and 9 minutes to CI. That is the budget the second channel must keep, and it
+should come with a cut elsewhere (the static sweep of 32 codes takes 128 us of every sample), since
+CI is already over its aim of 30 minutes.

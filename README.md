@@ -30,19 +30,23 @@ from VDD.
 
 ## Results
 
-The table below is from the CI run of commit 33e8377 (`.ci/run` on a clean clone with an empty
-HOME and the shared lock beside it, 8 cores, with no other simulation running). `make test` took
-1362 s, against 1107 s in the CI run of 1b6058a, before the divider, stage 2, the bias and the hold
-block were drawn. `signoff run` ended
-SIGNOFF PASS on all six configurations. In `signoff/eupnea.toml` all 54 rows and both stretch rows
-were met, and the three planted faults were caught: the divider's crossed gates by
-`divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
-(1.5221 V at ss_cold), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed
-checks). The rows are copied from `spec/table.md` of that run, without its Least and Greatest
-columns. The CI run of commit a1c949f, which adds one netlist reader for the drawing scripts (the
-drawn cells are unchanged, shape for shape), this README and the fault patches' line numbers, gave
-the same table, SIGNOFF PASS on all six configurations and every fault caught, and `make test` took
-1379 s.
+The table below is from the CI run of commit d594e49 (`.ci/run` on a clean clone with an empty
+HOME and the shared lock beside it, 8 cores, with no other simulation running). `signoff run`
+ended SIGNOFF PASS on all six configurations. In `signoff/eupnea.toml` all 59 rows and both stretch
+rows were met, and the four planted faults were caught at every corner: the divider's crossed gates
+by `divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
+(1.5221 V at ss_cold), the model's bit 3 weighted 4 in place of 8 by `model_offset` (4.06 LSB at
+ff_hot), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). The
+rows are copied from `spec/table.md` of that run, without its Least and Greatest columns.
+
+`make test` took 4859 s in that run, far over the specification's aim of 30 minutes, and the item
+stands in `signoff/pending`. The same checks took 1362 s in the CI run of 33e8377 on an earlier
+machine. Here, a mismatch sample of the monitor took 5.4 minutes of CPU with four simulations
+running and 8.4 minutes with all eight cores busy, and the sample of commit fa1c428, before the
+repairs below, took 5.0 minutes beside it, so the machine and not the circuit sets most of the
+difference. The 30 samples are about half of the CPU time. Since signoff starts the testbenches in
+the order of the rows that use them, the rows of the longest testbenches now lead the project's own
+rows.
 
 Every analog block is drawn, and every testbench simulated the netlists that Magic extracted from
 the layouts, which is what the Netlist column says. The model rows compare the Verilog-A model with
@@ -53,105 +57,121 @@ the kit's SPICE netlists.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5508 | V | ff_hot | every block extracted | met on the schematic |
-| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.548 | V | ss_cold sample 9 | every block extracted | met on the schematic |
-| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034803 | V | ss_cold | every block extracted | met on the schematic |
-| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.013083 |  | ff_hot | every block extracted | met on the schematic |
-| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | 0.020979 | us | ss_cold | every block extracted | met on the schematic |
+| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5507 | V | ff_hot | every block extracted | met on the schematic |
+| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5514 | V | ss_cold sample 11 | every block extracted | met on the schematic |
+| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034844 | V | ss_cold | every block extracted | met on the schematic |
+| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.0047394 |  | tt | every block extracted | met on the schematic |
+| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | 0.041056 | us | ss_cold | every block extracted | met on the schematic |
 | Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | every block extracted | met on the schematic |
 | Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Quiescent supply current after calibration | at most 20 | 4.5004 | uA | tt | every block extracted | met on the schematic |
-| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5508 | V | ff_hot | every block extracted | met on the schematic (stretch) |
-| Quiescent supply current, stretch | at most 8 | 4.5004 | uA | tt | every block extracted | met on the schematic (stretch) |
-| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5505 | V | tt | every block extracted | met on the schematic |
+| Quiescent supply current after calibration | at most 20 | 4.5003 | uA | tt | every block extracted | met on the schematic |
+| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5507 | V | ff_hot | every block extracted | met on the schematic (stretch) |
+| Quiescent supply current, stretch | at most 8 | 4.5003 | uA | tt | every block extracted | met on the schematic (stretch) |
+| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5504 | V | tt | every block extracted | met on the schematic |
 | Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | every block extracted | met on the schematic |
-| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.3151 | V | ss_cold ramp_us=10 | ew_bias extracted | met |
-| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0648 | dB | ff_hot | ew_bias parts extracted | met |
-| Model falling trip against the transistors at the same corner | at most 5 | 0.11661 | mV | ff_hot | model, and every block extracted | met on the schematic |
+| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.323 | V | ss_cold ramp_us=10 | ew_bias extracted | met |
+| Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0645 | dB | ff_hot | ew_bias parts extracted | met |
+| Model falling trip against the transistors at the same corner | at most 5 | 0.14497 | mV | ff_hot | model, and every block extracted | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | RTL and model | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 1.0108 | ns | tt | routed logic | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1961 | ns | tt | routed logic | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | routed logic | met |
-| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.0085054 | mV | ss_cold | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.012228 |  | ff_hot | every block extracted | met on the schematic |
+| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.021518 | mV | ff_hot | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.003974 |  | tt | every block extracted | met on the schematic |
 | Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | ew_divider extracted | met on the schematic |
 | Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | ew_divider extracted | met on the schematic |
-| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 1 | every block extracted | met on the schematic |
-| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.5498 | V | ss_cold, mean of 30 samples | every block extracted | met on the schematic |
-| Calibrated code at least one step from either end of the range (R5) | at least 1 | 8 | LSB | ss_cold sample 25 | every block extracted | met on the schematic |
+| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 6 | every block extracted | met on the schematic |
+| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.55 | V | ss_cold, mean of 30 samples | every block extracted | met on the schematic |
+| Calibrated code at least one step from either end of the range (R5) | at least 1 | 8 | LSB | ss_cold sample 12 | every block extracted | met on the schematic |
 | CMP changes exactly once over the static sweep of every mismatch sample, so the trim bits weigh in order (E1) | at least 1, at most 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
 | CMP high at code 0 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at least 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
 | CMP low at code 31 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at most 0 | 0 |  | ss_cold sample 1 | every block extracted | met on the schematic |
 | CMP changes exactly once over the static sweep, so the trim bits weigh in order (R4, E1) | at least 1, at most 1 | 1 |  | tt | every block extracted | met on the schematic |
 | CMP high at code 0 of the static sweep, so a rising code drives CMP low (R4, E1) | at least 1 | 1 |  | tt | every block extracted | met on the schematic |
 | CMP low at code 31 of the static sweep, so a rising code drives CMP low (R4, E1) | at most 0 | 0 |  | tt | every block extracted | met on the schematic |
-| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2541 | us | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2593 | us | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 13.078 | mV | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
-| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.356 | us | ss_cold vdd=1.3 | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
-| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3963 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
-| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3737 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.3655 | us | ss_cold vdd=1.3 | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Supply at which POR_N releases on a slow rise: above 1.2 V, below the comparator's working range | at least 1.2, at most 1.45 | 1.3981 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3721 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| POR_N rises once over the hold testbench's slow ramp up, with no chatter at release (G1) | at least 1, at most 1 | 1 | edges | tt | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
+| POR_N falls between its first rise and the top of the hold testbench's slow ramp (G1) | at most 0 | 0 | edges | tt | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
 | Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.013083 |  | ff_hot | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.015961 |  | ff_hot | every block extracted | met on the schematic |
 | Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
 | Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.0052439 |  | ff_hot | every block extracted | met on the schematic |
-| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 0.0042754 |  | ff_hot | every block extracted | met on the schematic |
-| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 4.7087 | us | ss_cold | ew_bias extracted | met |
-| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.43515 | us | tt | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.013093 |  | ff_hot | every block extracted | met on the schematic |
+| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.016189 |  | ff_hot | every block extracted | met on the schematic |
+| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 0.0043083 |  | ff_hot | every block extracted | met on the schematic |
+| POR_N rises once on the slow power-up of the sag testbench, from 0.65 V until the supply leaves its top (G1) | at least 1, at most 1 | 1 | edges | tt | every block extracted | met on the schematic |
+| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 4.7033 | us | ss_cold | ew_bias extracted | met |
+| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.44981 | us | tt | every block extracted | met on the schematic |
+| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0047347 |  | tt | every block extracted | met on the schematic |
 | Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.948 | mV | ss_cold | every block extracted | met on the schematic |
-| Supply at which RESET_N falls on the 0.1 V/us droop from 1.8 V: not above the falling trip's upper limit, not below the supply 2 us after 1.50 V (E2) | at least 1.3, at most 1.57 | 1.5182 | V | ff_hot | every block extracted | met on the schematic |
+| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.945 | mV | ss_cold | every block extracted | met on the schematic |
+| Supply at which RESET_N falls on the 0.1 V/us droop from 1.8 V, not above the falling trip's upper limit, so that no reset falls early (E2). The droop stops at 1.40 V, so the lower limit can't bind, and reset_delay holds the late side | at least 1.3, at most 1.57 | 1.5177 | V | ff_hot | every block extracted | met on the schematic |
 | Falling trip of the Verilog-A model after its calibration, held to the falling trip's limits (C1) | at least 1.53, at most 1.57 | 1.5509 | V | ff_hot | model | met on the schematic |
-| Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032388 | V | ss_cold | model | met on the schematic |
+| Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032392 | V | ss_cold | model | met on the schematic |
 | Calibrated code of the Verilog-A model against the transistors' code at the same corner (E4) | at most 1 | 0 | LSB | tt | model, and every block extracted | met on the schematic |
-| Offset of the Verilog-A model against the core's static offset through the tap at codes 0, 8, 24 and 31, in code steps at the input (E4) | at most 1 | 0.084542 | LSB | ff_hot | model, and every block extracted | met on the schematic |
+| Static offset of the Verilog-A model with CAL low against the core's through the tap at codes 0, 8, 24 and 31, in the core's code steps at the input (G3) | at most 1 | 0.084753 | LSB | ff_hot | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Calibrated code of the Verilog-A model with os0 shifted to put the core's balance between codes 4 and 5, against the code that the core's static offsets give for that shift (G3) | at most 1 | 0 | LSB | tt | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
+| Calibrated code of the Verilog-A model with os0 shifted to put the core's balance between codes 27 and 28, against the code that the core's static offsets give for that shift (G3) | at most 1 | 0 | LSB | tt | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Model self-check: CMP changes once over a static sweep of the model's 32 codes (C3) | at least 1, at most 1 | 1 |  | tt | model | met on the schematic |
 | Model self-check: no change from low to high over the model's static sweep (C3) | at most 0 | 0 |  | tt | model | met on the schematic |
 
-The drawn bias lines slowed two figures that are still well inside their limits. The bias restarts
-within 4.71 us of the supply passing 1.45 V after a droop at ss_cold, against 1.85 us with the
-schematic bias, and the bias starts up by 1.315 V on the 10 us ramp against 1.211 V (see
-`doc/failures.rst`). The extracted hold block puts about 27 fF on CMP, and reset now asserts
-0.02 us after the supply crosses 50 mV below the trip at ss_cold, where it asserted 0.10 us ahead of
-that crossing in the CI run of 23c5482.
+The quiescent current rows leave out the logic's own current, because d_cosim draws no supply
+current for the logic. A probe of the monitor testbench at tt with the routed logic as kit-cell
+transistors, made for the review of the macro's plan, drew 5.03 uA against 4.50 uA with d_cosim.
 
-The 30 mismatch samples of that run trimmed to codes 11 to 23. Their input-referred offset is read
+The redrawn hold block is quieter and a little slower. POR_N now rises once on every slow ramp
+(it chattered up to 22 times before), the hold testbench holds that at every corner, and the sag
+testbench sees one POR_N rise on its power-up. The bias starts up by 1.323 V on the 10 us ramp at
+ss_cold (limit 1.45 V), and restarts within 4.70 us of the supply passing 1.45 V after a droop
+(limit 10 us), both slowed by the drawn bias lines (see the failure notes).
+
+The 30 mismatch samples of that run trimmed to codes 8 to 22. Their input-referred offset is read
 from a slow fall at three codes: 01111, the code below the middle of the range, 10000, the code
-that the logic resets to, and the calibrated code. With the divider's larger units and the mended
-core, the standard deviation of the trimmed trip fell from 1.4 to 0.9 mV. The seeds draw different values for different netlists, so
-the samples of the two runs do not match one to one.
+that the logic resets to, and the calibrated code. The redrawn cells list their devices in another
+order, so the seeds draw other values than in the run of 33e8377 and the samples of the two runs do
+not match one to one.
 
-| Over 30 samples at ss_cold | Every block extracted (33e8377) | Core extracted only (23c5482) |
+| Over 30 samples at ss_cold | Every block extracted (d594e49) | Every block extracted (33e8377) |
 |---|---|---|
-| Input offset at 01111 (`offset_before_mv`), mean and sd, mV | -1.54, 2.32 | -1.19, 2.63 |
-| Input offset at 10000 (`offset_reset_code_mv`), mean and sd, mV | -0.80, 2.30 | -0.39, 2.72 |
-| Input offset after trim (`offset_after_mv`), mean and sd, mV | -0.12, 0.51 | -0.14, 0.81 |
-| Trimmed falling trip, V | 1.5480 to 1.5516 | 1.5465 to 1.5529 |
-| Trimmed falling trip, mean and sd | 1.5498 V, 0.9 mV | 1.5498 V, 1.4 mV |
+| Input offset at 01111 (`offset_before_mv`), mean and sd, mV | -0.79, 2.75 | -1.54, 2.32 |
+| Input offset at 10000 (`offset_reset_code_mv`), mean and sd, mV | -0.01, 2.83 | -0.80, 2.30 |
+| Input offset after trim (`offset_after_mv`), mean and sd, mV | 0.02, 0.34 | -0.12, 0.51 |
+| Trimmed falling trip, V | 1.5491 to 1.5514 | 1.5480 to 1.5516 |
+| Trimmed falling trip, mean and sd | 1.5500 V, 0.6 mV | 1.5498 V, 0.9 mV |
 
 Each drawn block's own configuration is clean in both DRC decks, matches its schematic in LVS and
-meets its row at the three corners of that run:
+meets its rows at the three corners of that run. The core and stage 2 are biased from the drawn
+bias, with their control lines through kit buffers, and stage 2 drives the drawn hold block.
 
 | Configuration | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| `signoff/ew_core.toml` | half the trim range at the input, mV | 14.54 | 13.20 | 16.48 | at least 9 |
+| `signoff/ew_core.toml` | half the trim range at the input, mV | 14.56 | 13.08 | 16.63 | at least 9 |
 | `signoff/ew_divider.toml` | falling tap ratio | 0.58064 | 0.58064 | 0.58064 | 0.58006 to 0.58123 |
-| `signoff/ew_stage2.toml` | input threshold, V | 0.614 | 0.661 | 0.556 | 0.4 to 1.1 |
-| `signoff/ew_bias.toml` | start-up supply on a 10 us ramp, V | 1.159 | 1.315 | 1.078 | at most 1.45 |
+| `signoff/ew_stage2.toml` | input threshold, V | 0.616 | 0.653 | 0.572 | 0.4 to 1.1 |
+| `signoff/ew_stage2.toml` | delay into the hold block, worse edge, ns | 46.8 | 53.8 | 42.1 | at most 200 |
+| `signoff/ew_bias.toml` | start-up supply on a 10 us ramp, V | 1.163 | 1.323 | 1.081 | at most 1.45 |
 | `signoff/ew_bias.toml` | start-up supply on a 1 ms ramp, V | 1.095 | 1.132 | 1.041 | at most 1.45 |
 | `signoff/ew_bias.toml` | peak loop gain, dB | -9.21 | -9.26 | -9.06 | at most -3 |
-| `signoff/ew_hold.toml` | POR_N release, V | 1.383 | 1.396 | 1.364 | 1.2 to 1.45 |
+| `signoff/ew_hold.toml` | POR_N release, V | 1.385 | 1.398 | 1.366 | 1.2 to 1.45 |
+| `signoff/ew_hold.toml` | POR_N rises on the slow ramp up | 1 | 1 | 1 | exactly 1 |
+| `signoff/ew_hold.toml` | POR_N falls after the first rise, on the way up | 0 | 0 | 0 | none |
 
 LVS caught both layout faults: the core's input pair with its lower drain straps exchanged, and the
-divider's rising tap taken from the wrong unit.
+divider's rising tap taken from the wrong unit. The hold block's fault, which draws XMVALID at the
+logic's end again and packs POR_N beside COPY, was caught by the count of POR_N rises (26 to 28
+rises at the three corners).
 
-Runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at six
-crossings of process, supply, temperature and passives, run before the blocks other than the core
-were drawn), `doc/records.rst` (a reference that arrives after the search has begun, the divider's
-ratio spread and the mended core's offset spread) and the datasheet (the model's 1,000-sample
+Runs outside CI are recorded in the Crossings record (every block's shortest testbench at six
+crossings of process, supply, temperature and passives, with every block drawn, commit 3fc246f),
+the Records (a reference that arrives after the search has begun, the divider's ratio spread, the
+mended core's offset spread and the CI time budget) and the datasheet (the model's 1,000-sample
 calibration and fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
+The datasheet's table and records and the late-reference record predate the drawn blocks, and are
+listed in `signoff/pending` until they are redone.
 
 ## Drawn blocks
 
