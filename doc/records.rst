@@ -273,7 +273,10 @@ The other testbenches took under 40 s a run. The rows took 3796 s, the four plan
 (the two that move model rows rerun the model testbench at every corner), and the five block
 configurations about 6 minutes after them. The deep droop testbench, whose rows came last, started
 only after 49 minutes and ran alone at the end, so the rows of the longest testbenches now lead the
-project's rows.
+project's rows. In the CI run of commit 49ed329, with that order and the same figures, the deep
+droop testbench started after 38 minutes, the rows took 3669 s, the faults 545 s and ``make test``
+4580 s. The runs add up to about 470 minutes of CPU, so no order brings the run much under an hour
+on these 8 cores.
 
 A mismatch sample is 375 us of the whole monitor, about 1.3 s of wall time a simulated us with all
 cores busy. Run as two samples of each commit side by side (``signoff sim signoff/eupnea.toml

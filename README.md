@@ -37,7 +37,10 @@ rows were met, and the four planted faults were caught at every corner: the divi
 by `divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
 (1.5221 V at ss_cold), the model's bit 3 weighted 4 in place of 8 by `model_offset` (4.06 LSB at
 ff_hot), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). The
-rows are copied from `spec/table.md` of that run, without its Least and Greatest columns.
+rows are copied from `spec/table.md` of that run, without its Least and Greatest columns. The CI
+run of commit 49ed329, which only reorders the rows of `signoff/eupnea.toml` and adds the CI time
+to `signoff/pending`, gave the same figures in every row and configuration, SIGNOFF PASS on all six
+and every fault caught, and `make test` took 4580 s.
 
 `make test` took 4859 s in that run, far over the specification's aim of 30 minutes, and the item
 stands in `signoff/pending`. The same checks took 1362 s in the CI run of 33e8377 on an earlier
