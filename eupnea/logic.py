@@ -384,11 +384,12 @@ def parse_reset_log(text):
     return reset_figure(text, "unknown_outputs")
 
 
-def reset_test(folder, rtl=ROOT / "rtl" / "ew_cal.sv", bench=RESET_BENCH):
-    """Compile and run the reset test, and return its count of unknown output bits."""
+def reset_test(folder, sources=(ROOT / "rtl" / "ew_cal.sv",), bench=RESET_BENCH, defines=()):
+    """Compile and run the reset test on the given design sources, and return its count of unknown output bits."""
     image = folder / "ew_cal_reset_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(bench)],
-                              capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-Wall", *(f"-D{define}" for define in defines), "-o", str(image),
+               *(str(source) for source in sources), str(bench)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / "ew_cal_reset_tb.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed on the reset test: {compiled.stderr.strip()[:300]}")
@@ -397,6 +398,27 @@ def reset_test(folder, rtl=ROOT / "rtl" / "ew_cal.sv", bench=RESET_BENCH):
     if ran.returncode != 0:
         raise MeasureError(f"vvp stopped with exit {ran.returncode} on the reset test")
     return parse_reset_log(ran.stdout)
+
+
+def cell_models():
+    """The kit's Verilog models of the sky130_fd_sc_hd cells, primitives first."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = pathlib.Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for model in models:
+        if not model.is_file():
+            raise MeasureError(f"{model} is missing")
+    return models
+
+
+def gate_reset_test(folder, netlist):
+    """The reset test on a routed netlist of ew_cal, with the kit's functional cell models and unit delays."""
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
+    return reset_test(folder, sources=[*cell_models(), netlist], defines=("FUNCTIONAL", "UNIT_DELAY=#1"))
 
 
 def main():

@@ -323,17 +323,26 @@ def test_reset_test_is_clean_on_the_rtl(tmp_path):
     assert logic.reset_test(tmp_path) == 0
 
 
-@needs_icarus
-@pytest.mark.parametrize("register", ["WAIT", "TRIM"])
-def test_register_left_out_of_reset_counts(tmp_path, register):
-    lines = RTL.read_text().splitlines()
-    start = lines.index("    if (!POR_N) begin", lines.index("  // Sequencer"))
+def without_reset_line(text, block, register):
+    """The RTL with the register's line taken out of the POR_N branch of the block under the given label."""
+    lines = text.splitlines()
+    start = lines.index("    if (!POR_N) begin", lines.index(f"  // {block}"))
+    stop = next(number for number in range(start + 1, len(lines)) if lines[number].strip().startswith("end"))
     kept = [line for number, line in enumerate(lines)
-            if not (start < number < start + 10 and line.strip().startswith(f"{register} "))]
+            if not (start < number < stop and line.strip().startswith(f"{register} "))]
     assert len(kept) == len(lines) - 1
+    return "\n".join(kept) + "\n"
+
+
+@needs_icarus
+@pytest.mark.parametrize("block, register", [
+    ("Sequencer", "WAIT"), ("Sequencer", "TRIM"), ("Second search", "TRIM2"), ("Second search", "CAL2_DONE"),
+    ("Threshold code", "PA_TAP"),
+])
+def test_register_left_out_of_reset_counts(tmp_path, block, register):
     rtl = tmp_path / "ew_cal.sv"
-    rtl.write_text("\n".join(kept) + "\n")
-    assert logic.reset_test(tmp_path, rtl=rtl) > 0
+    rtl.write_text(without_reset_line(RTL.read_text(), block, register))
+    assert logic.reset_test(tmp_path, sources=[rtl]) > 0
 
 
 @needs_icarus
