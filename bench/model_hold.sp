@@ -1,4 +1,4 @@
-Eupnea-Watch reset hold: assert and release delays from CMP, and the bias current
+Eupnea-Watch reset hold: POR_N's delay on the 10 us ramp, RESET_N's delays from CMP, and the bias current
 
 * supply: 10 us ramp, then held
 Vsupply SUPPLY 0 pwl(0 0 10u {vdd} 80u {vdd})
@@ -32,8 +32,13 @@ Xdivider VDD 0 TAP_FALL VTAP ew_divider
 
 .control
 set num_threads=1
-save v(VDD) v(HALF) v(CMP) v(RESET_N) i(Vmeter) i(Vbias_meter)
+save v(VDD) v(HALF) v(CMP) v(POR_N) v(RESET_N) i(Vmeter) i(Vbias_meter)
 tran 5n 80u 0 20n
+
+* run by eupnea.model, which sets vpor to the POR_N release that bench/hold.sp found on its slow ramp
+set vpor = 1.38
+meas tran supply_pass when v(VDD)=$vpor rise=1
+meas tran por_rise when v(POR_N)=v(HALF) rise=1 td=$&supply_pass
 meas tran cmp_fall when v(CMP)=v(HALF) fall=1 td=39u
 meas tran reset_fall when v(RESET_N)=v(HALF) fall=1 td=39u
 meas tran cmp_rise when v(CMP)=v(HALF) rise=1 td=49u
@@ -42,9 +47,10 @@ meas tran hold_current avg i(Vmeter) from=30u to=38u
 meas tran bias_current avg i(Vbias_meter) from=30u to=38u
 let assert_ns = (reset_fall - cmp_fall)*1e9
 let release_us = (reset_rise - cmp_rise)*1e6
+let por_delay_us = (por_rise - supply_pass)*1e6
 let i_hold = hold_current*1e6
 let i_bias = bias_current*1e6
-print assert_ns release_us i_hold i_bias
+print assert_ns release_us por_delay_us i_hold i_bias
 .endc
 
 .end

@@ -18,7 +18,11 @@ Vd1 D1 0 0
 Vd2 D2 0 0
 Vd3 D3 0 0
 Vd4 D4 0 0
-Nanalog VDD 0 VREF RESET_N POR_N CMP D0 D1 D2 D3 D4 CAL CAL_DONE WAIT ew_monitor_card
+* power-amplifier channel off, its supply at the corner's
+Vpa VPA 0 {vpa}
+Vpa_en PA_EN 0 0
+Nanalog VDD 0 VREF RESET_N POR_N CMP D0 D1 D2 D3 D4 CAL CAL_DONE WAIT
++ VPA PA_EN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CMP2 PA_RESET_N ew_monitor_card
 
 .control
 set num_threads=1

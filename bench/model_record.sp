@@ -21,8 +21,14 @@ Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 Bclk clk_src 0 v = v(vsup)*v(clk_unit)
 Rclk clk_src clk 1k
 
-Xdut vdd 0 vref clk reset_n ew_monitor_model
+* power-amplifier channel off, its supply at the corner's
+Vpa vpa 0 {vpa}
+Vpa_en pa_en 0 0
+Vpa_sel pa_sel 0 0
+
+Xdut vdd 0 vref clk reset_n vpa pa_en pa_sel pa_sel pa_sel pa_reset_n ew_monitor_model
 Cload reset_n 0 20f
+Cpa_load pa_reset_n 0 20f
 
 .control
 set num_threads=1

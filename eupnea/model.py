@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import monitor
-from .measure import code_at, ratio_crossing
+from .measure import code_at, ratio_crossing, value_at
 from .run import ROOT, check_log, link_image, run_ngspice, substitute
 from .waves import MeasureError, parse_figures, print_figures, read_wrdata
 
@@ -23,6 +23,13 @@ FALL_STOP = "185u"
 
 # the shifted model runs stop once the code has been read
 SEARCH_STOP = "62u"
+
+# schedule of bench/model_pa.sp, in seconds: the second code is read before VPA leaves its
+# corner level, and the code-3 trip is searched on the slow fall
+PA_CODE_TIME = 130e-6
+PA_FALL = (135e-6, 195e-6)
+PA_SIGNALS = ("v(vdd)", "v(vpa)", "v(reset_n)", "v(pa_reset_n)", "v(xdut.cal_done)", "v(xdut.cal2_done)",
+              "v(xdut.sel3)", "v(xdut.e0)", "v(xdut.e1)", "v(xdut.e2)", "v(xdut.e3)", "v(xdut.e4)")
 
 
 def require(figures, names, deck):
@@ -65,6 +72,10 @@ def parameters(blocks):
     that shift, one and a half measured code steps (lsb_mv, from codes 8 and 24) lower while CAL is
     high, so the model's search finds its own code and the model bench can hold it against the
     transistors' code.
+
+    The power-amplifier channel's comparator is a second copy of the drawn core, so it takes the
+    same offset, step and shift. Its string keeps the model's own taps, the fixed tap table.
+    t_por is POR_N's delay after the supply passes vpor_rise on the 10 us ramp of the model bench.
     """
     ratio_fall, ratio_rise, i_div = require(blocks["divider"], ["ratio_fall", "ratio_rise", "i_div"], "divider.sp")
     offset16, msb_step, half_range, lsb, t_decide, iq_core, iq_stage2 = require(
@@ -72,30 +83,35 @@ def parameters(blocks):
         ["offset_mv", "msb_step_mv", "range_mv", "lsb_mv", "t_decide_us", "iq_core", "iq_stage2"],
         "comparator.sp")
     vpor_rise, vpor_fall = require(blocks["hold"], ["vpor_rise", "vpor_fall"], "hold.sp")
-    assert_ns, release_us, i_hold, i_bias = require(
-        blocks["release"], ["assert_ns", "release_us", "i_hold", "i_bias"], "model_hold.sp")
+    assert_ns, release_us, por_delay_us, i_hold, i_bias = require(
+        blocks["release"], ["assert_ns", "release_us", "por_delay_us", "i_hold", "i_bias"], "model_hold.sp")
 
     step = half_range / 31.0 * 1e-3
     os0 = (offset16 - 0.5 * msb_step) * 1e-3
     if step <= 0 or lsb <= 0:
         raise MeasureError(f"the trim range is {2 * half_range:.3g} mV, so the code does not lower CMP")
-    if t_decide <= 0 or release_us <= 0 or assert_ns <= 0:
+    if t_decide <= 0 or release_us <= 0 or assert_ns <= 0 or por_delay_us <= 0:
         raise MeasureError("a delay is not positive")
     if vpor_rise <= vpor_fall:
         raise MeasureError(f"POR_N rises at {vpor_rise:.4g} V, not above its fall at {vpor_fall:.4g} V")
     t_fall_big, t_rise_big = require(blocks["decide"], ["t_fall_big_us", "t_rise_big_us"], "model_decide.sp")
     tau, v_speed = fit_comparator(2.0 * step, t_decide * 1e-6, BIG_OVERDRIVE, max(t_fall_big, t_rise_big) * 1e-6)
+    os_cal = -1.5 * lsb * 1e-3
     return {
         "ratio_fall": ratio_fall,
         "ratio_rise": ratio_rise,
         "os0": os0,
         "step": step,
-        "os_cal": -1.5 * lsb * 1e-3,
+        "os_cal": os_cal,
+        "os2": os0,
+        "step2": step,
+        "os_cal2": os_cal,
         "v_lin": 0.01 * step,
         "tau": tau,
         "v_speed": v_speed,
         "vpor_fall": vpor_fall,
         "vpor_rise": vpor_rise,
+        "t_por": por_delay_us * 1e-6,
         "tau_assert": assert_ns * 1e-9 / math.log(2.0),
         "t_release": release_us * 1e-6,
         "iq": (i_div + iq_core + iq_stage2 + i_hold + i_bias) * 1e-6,
@@ -172,9 +188,32 @@ def search_code(waves):
     return code_at(t, monitor.trim_bits(waves), vdd, monitor.CODE_TIME)
 
 
-def model_card(params, vdd):
+def model_card(params, vdd, vpa):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return f"* model parameters from the block simulations\n.param vdd={vdd}\n.model ew_monitor_card ew_monitor {values}\n"
+    return (f"* model parameters from the block simulations\n.param vdd={vdd} vpa={vpa}\n"
+            f".model ew_monitor_card ew_monitor {values}\n")
+
+
+def pa_measure(waves):
+    """The second code, read before the VPA fall, and VPA where PA_RESET_N falls on it, from bench/model_pa.sp."""
+    t, vdd = waves["time"], waves["v(vdd)"]
+    t_hold = ratio_crossing(t, vdd, np.ones_like(vdd), 1.1, rising=True, what="the supply")
+    t_done = ratio_crossing(t, waves["v(xdut.cal2_done)"], vdd, 0.5, rising=True, start=t_hold, what="CAL2_DONE")
+    if t_done > PA_CODE_TIME:
+        raise MeasureError(f"CAL2_DONE rises at {t_done * 1e6:.1f} us, after the second code is read")
+    t_release = ratio_crossing(t, waves["v(pa_reset_n)"], vdd, 0.5, rising=True, start=t_done, what="PA_RESET_N")
+    if t_release > PA_FALL[0]:
+        raise MeasureError(f"PA_RESET_N is released at {t_release * 1e6:.1f} us, after the VPA fall begins")
+    t_trip = ratio_crossing(t, waves["v(pa_reset_n)"], vdd, 0.5, rising=False, start=PA_FALL[0], stop=PA_FALL[1],
+                            what="PA_RESET_N on the VPA fall")
+    if value_at(t, waves["v(xdut.sel3)"], t_trip) < 0.5 * value_at(t, vdd, t_trip):
+        raise MeasureError("the tap of code 3 is not selected when PA_RESET_N falls")
+    bits = [waves[f"v(xdut.e{bit})"] for bit in (4, 3, 2, 1, 0)]
+    return {
+        "pa_t_cal2_done_us": t_done * 1e6,
+        "pa_code": code_at(t, bits, vdd, PA_CODE_TIME),
+        "pa_vtrip3": value_at(t, waves["v(vpa)"], t_trip),
+    }
 
 
 def sweep_levels(text):
@@ -231,7 +270,7 @@ class Folder:
         return run_ngspice(self.path, name)
 
 
-def model_checks(folder, params, core, vdd):
+def model_checks(folder, params, core, vdd, vpa):
     """The model's own offsets against the core's, and its searches with os0 shifted towards both
     ends of the range against the codes that the core's offsets give for the same shift.
 
@@ -255,7 +294,7 @@ def model_checks(folder, params, core, vdd):
         shift = search_shift(core, pair, os_cal_mv)
         figures[f"shift_{end}_mv"] = shift
         card = f"model_card_{end}.spice"
-        (folder.path / card).write_text(model_card(dict(params, os0=params["os0"] + shift * 1e-3), vdd))
+        (folder.path / card).write_text(model_card(dict(params, os0=params["os0"] + shift * 1e-3), vdd, vpa))
         try:
             folder.run(folder.write("model.sp", f"model_{end}.sp", cells=False,
                                     replace=[(".include model_card.spice", f".include {card}"),
@@ -270,7 +309,7 @@ def model_checks(folder, params, core, vdd):
     return figures, problems
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, vpa):
     fall = folder.start(folder.write("monitor.sp", "transistor_fall.sp",
                                      replace=[("tran 5n 345u", f"tran 5n {FALL_STOP}"),
                                               ("monitor.dat", "transistor_fall.dat")]))
@@ -284,14 +323,17 @@ def measure(folder, vdd):
             replace=[(".param threshold=0.9 overdrive=5m",
                       f".param threshold={0.9 + threshold * 1e-3:.9g} overdrive={BIG_OVERDRIVE:g}")])))
         blocks["hold"] = parse_figures(folder.run(folder.write("hold.sp", "hold.sp")))
-        blocks["release"] = parse_figures(folder.run(folder.write("model_hold.sp", "model_hold.sp")))
+        (vpor_rise,) = require(blocks["hold"], ["vpor_rise"], "hold.sp")
+        blocks["release"] = parse_figures(folder.run(folder.write(
+            "model_hold.sp", "model_hold.sp", replace=[("set vpor = 1.38", f"set vpor = {vpor_rise:.9g}")])))
         params = parameters(blocks)
 
-        (folder.path / "model_card.spice").write_text(model_card(params, vdd))
+        (folder.path / "model_card.spice").write_text(model_card(params, vdd, vpa))
         folder.run(folder.write("model.sp", "model.sp", cells=False))
+        folder.run(folder.write("model_pa.sp", "model_pa.sp", cells=False))
         levels = sweep_levels(folder.run(folder.write("model_sweep.sp", "model_sweep.sp", cells=False)))
         core = static_offsets(blocks["comparator"], STATIC_CODES, "comparator.sp")
-        checks, check_problems = model_checks(folder, params, core, vdd)
+        checks, check_problems = model_checks(folder, params, core, vdd, vpa)
         folder.finish(fall)
     finally:
         if fall[0].poll() is None:
@@ -299,6 +341,11 @@ def measure(folder, vdd):
             fall[0].wait()
 
     model_figures, problems = monitor.measure(read_wrdata(folder.path / "model.dat", monitor.SIGNALS))
+    try:
+        pa_figures = pa_measure(read_wrdata(folder.path / "model_pa.dat", PA_SIGNALS))
+    except MeasureError as error:
+        pa_figures = {}
+        problems.append(f"power-amplifier channel: {error}")
     transistor_figures, _ = monitor.measure(read_wrdata(folder.path / "transistor_fall.dat", monitor.SIGNALS))
     if "vtrip_fall" not in transistor_figures:
         raise MeasureError(f"the transistors do not trip on the slow fall; see {folder.path}/transistor_fall.log")
@@ -312,6 +359,7 @@ def measure(folder, vdd):
     if figures["code"] is not None:
         figures["code_error"] = abs(figures["code"] - transistor_figures["code"])
     figures.update(checks)
+    figures.update(pa_figures)
     problems = problems + check_problems
     if figures["vtrip_fall"] is not None:
         figures["trip_error"] = abs(figures["vtrip_fall"] - transistor_figures["vtrip_fall"]) * 1e3
@@ -326,6 +374,7 @@ def measure(folder, vdd):
         "param_v_speed_mv": params["v_speed"] * 1e3,
         "param_vpor_fall": params["vpor_fall"],
         "param_vpor_rise": params["vpor_rise"],
+        "param_t_por_us": params["t_por"] * 1e6,
         "param_t_release_us": params["t_release"] * 1e6,
         "param_iq_ua": params["iq"] * 1e6,
     })
@@ -335,10 +384,11 @@ def measure(folder, vdd):
 def main():
     folder_path = os.environ.get("SIGNOFF_DIR", ".")
     vdd = os.environ.get("SIGNOFF_VDD")
+    vpa = os.environ.get("SIGNOFF_VPA")
     try:
-        if vdd is None:
-            raise MeasureError("SIGNOFF_VDD is not set")
-        figures, problems = measure(Folder(folder_path), float(vdd))
+        if vdd is None or vpa is None:
+            raise MeasureError("SIGNOFF_VDD or SIGNOFF_VPA is not set")
+        figures, problems = measure(Folder(folder_path), float(vdd), float(vpa))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import pytest
 
 from eupnea import model
 from eupnea.waves import MeasureError, parse_figures
-from synthetic import monitor_waves
+from synthetic import digital, monitor_waves, pwl
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -18,7 +18,7 @@ BLOCKS = {
                    "offset4_mv": -10.6, "offset5_mv": -9.7, "offset8_mv": -7.2, "offset24_mv": 8.4,
                    "offset27_mv": 11.5, "offset28_mv": 12.5, "offset31_mv": 16.3},
     "hold": {"vpor_rise": 1.38, "vpor_fall": 1.36},
-    "release": {"assert_ns": 3.0, "release_us": 1.5, "i_hold": 0.5, "i_bias": 0.6},
+    "release": {"assert_ns": 3.0, "release_us": 1.5, "por_delay_us": 7.4, "i_hold": 0.5, "i_bias": 0.6},
     "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
 }
 
@@ -46,7 +46,25 @@ def test_parameters_known_answer():
     # 1 mV and 5 mV: 1.2 us against 0.6 us gives v_speed = (5 - 2 x 1) / (2 - 1) mV
     assert params["v_speed"] == pytest.approx(3e-3)
     assert params["t_release"] == pytest.approx(1.5e-6)
+    assert params["t_por"] == pytest.approx(7.4e-6)
     assert params["iq"] == pytest.approx(5.0e-6)
+
+
+def test_second_comparator_copies_the_core():
+    params = model.parameters(blocks())
+    for first, second in (("os0", "os2"), ("step", "step2"), ("os_cal", "os_cal2")):
+        assert params[second] == params[first]
+
+
+def test_por_delay_that_is_not_positive_fails():
+    with pytest.raises(MeasureError, match="delay"):
+        model.parameters(blocks(por_delay_us=-0.2))
+
+
+def test_model_card_carries_both_supplies():
+    card = model.model_card({"os0": 1e-3, "t_por": 7.4e-6}, 1.62, 1.98)
+    assert ".param vdd=1.62 vpa=1.98\n" in card
+    assert ".model ew_monitor_card ew_monitor os0=0.001 t_por=7.4e-06\n" in card
 
 
 def test_calibration_shift_follows_the_measured_step():
@@ -188,6 +206,59 @@ def test_model_offset_deck_garbled_output_fails():
     text = (CASES / "model_offset.log").read_text().replace("offset24_mv = 9.30024", "offset24_mv = 9.30.024")
     with pytest.raises(MeasureError, match="offset24_mv"):
         model.static_offsets(parse_figures(text), model.OFFSET_CODES, "model_offset.sp")
+
+
+# bench/model_pa.sp: the supply's 10 us ramp, VPA stepped to 1.34 V and falling at 1 mV/us from 135 us
+PA_SUPPLY = [(0, 0), (10e-6, 1.8), (200e-6, 1.8)]
+PA_VPA = [(0, 0), (10e-6, 1.8), (130e-6, 1.8), (132e-6, 1.34), (135e-6, 1.34), (195e-6, 1.28), (200e-6, 1.28)]
+
+
+def pa_waves(trip=1.3094, code=13, done=87.5e-6, release=89.4e-6, select=15.5e-6):
+    """A run of bench/model_pa.sp whose PA_RESET_N falls where VPA passes trip."""
+    time = np.arange(0, 200e-6, 10e-9)
+    vdd = pwl(time, PA_SUPPLY)
+    vpa = pwl(time, PA_VPA)
+    t_trip = 135e-6 + (1.34 - trip) / 1e3
+    waves = {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(vpa)": vpa,
+        "v(reset_n)": digital(time, vdd, [46.4e-6]),
+        "v(pa_reset_n)": digital(time, vdd, [release, t_trip]),
+        "v(xdut.cal_done)": digital(time, vdd, [44.5e-6]),
+        "v(xdut.cal2_done)": digital(time, vdd, [done]),
+        "v(xdut.sel3)": digital(time, vdd, [select]),
+    }
+    bits = np.where(time >= 80e-6, code, 16)
+    waves.update({f"v(xdut.e{bit})": ((bits >> bit) & 1) * vdd for bit in range(5)})
+    return waves
+
+
+def test_pa_measure_known_answer():
+    figures = model.pa_measure(pa_waves())
+    assert figures["pa_vtrip3"] == pytest.approx(1.3094, abs=2e-5)
+    assert figures["pa_code"] == 13
+    assert figures["pa_t_cal2_done_us"] == pytest.approx(87.5, abs=0.02)
+
+
+def test_pa_measure_after_a_late_second_calibration_fails():
+    with pytest.raises(MeasureError, match="after the second code is read"):
+        model.pa_measure(pa_waves(done=131e-6, release=132e-6))
+
+
+def test_pa_measure_with_a_late_release_fails():
+    with pytest.raises(MeasureError, match="after the VPA fall begins"):
+        model.pa_measure(pa_waves(release=136e-6))
+
+
+def test_pa_measure_without_a_trip_fails():
+    with pytest.raises(MeasureError, match="PA_RESET_N on the VPA fall"):
+        model.pa_measure(pa_waves(trip=1.27))
+
+
+def test_pa_measure_on_another_tap_fails():
+    with pytest.raises(MeasureError, match="code 3"):
+        model.pa_measure(pa_waves(select=170e-6))
 
 
 def test_fit_in_either_order_of_edges():
