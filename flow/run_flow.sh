@@ -12,7 +12,7 @@ fail() {
 
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
-for tool in make openroad yosys python3 timeout; do
+for tool in make openroad yosys python3 timeout iverilog vvp; do
     command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done
 
@@ -41,7 +41,7 @@ if ! timeout --kill-after=30 1800 make -f "$FLOW_HOME/Makefile" \
     fail "the flow failed or timed out, see $logs/flow.log"
 fi
 echo "run_flow: flow finished in $((SECONDS - start)) s" >&2
-for file in 6_final.odb 6_final.sdc 6_final.spef; do
+for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.v; do
     [ -s "$results/$file" ] || fail "no $results/$file"
 done
 
@@ -63,6 +63,14 @@ for corner in slow fast typical; do
     fi
 done
 
+# Synchronisers
+if ! REPORT_LIBERTY="$liberty_dir/${corner_lib[typical]}" REPORT_RESULTS="$results" \
+        timeout --kill-after=10 300 openroad -no_init -exit -threads 1 "$root/flow/sampled_inputs.tcl" \
+        > "$logs/sampled_inputs.log" 2>&1; then
+    tail -n 20 "$logs/sampled_inputs.log" >&2
+    fail "an asynchronous input reaches more than its first flop, or the check failed, see $logs/sampled_inputs.log"
+fi
+
 # Figures
 # Power is taken at the typical corner with the timer's default switching activity
 python3 "$root/flow/read_reports.py" \
@@ -71,3 +79,7 @@ python3 "$root/flow/read_reports.py" \
     --typical "$logs/report_typical.txt" \
     --route-log "$work/logs/sky130hd/ew_cal/base/5_2_route.json" \
     --drc-report "$reports/5_route_drc.rpt"
+
+# Reset test on the routed netlist
+# The same testbench as the RTL's, on the kit's functional cell models with unit delays
+python3 "$root/flow/gate_reset.py" --netlist "$results/6_final.v" --folder "$logs/gate_reset"

@@ -4,10 +4,12 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "flow"))
+import gate_reset  # noqa: E402
 from read_reports import (ReportError, design_area, main, route_violations, total_power,  # noqa: E402
                           worst_slack)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "ew_cal.sv"
 
 
 def case(name):
@@ -92,4 +94,32 @@ def test_main_prints_five_figures(capsys):
 
 def test_main_fails_and_prints_no_figure(capsys):
     assert main(arguments(fast="flow_garbled.txt")) == 1
+    assert capsys.readouterr().out == ""
+
+
+# Reset test on the routed netlist
+
+def test_gate_reset_runs_on_the_cell_models(tmp_path, capsys):
+    # the RTL stands in for a netlist here, compiled beside the kit's cell models
+    assert gate_reset.main(["--netlist", str(RTL), "--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["gate_reset_unknown = 0"]
+
+
+def test_gate_reset_fails_on_a_register_out_of_reset(tmp_path, capsys):
+    netlist = tmp_path / "ew_cal.v"
+    netlist.write_text(RTL.read_text().replace("      CAL2_DONE  <= 1'b0;\n", "", 1))
+    assert netlist.read_text() != RTL.read_text()
+    assert gate_reset.main(["--netlist", str(netlist), "--folder", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("gate_reset_unknown = ") and out.strip() != "gate_reset_unknown = 0"
+
+
+def test_gate_reset_without_a_netlist_prints_nothing(tmp_path, capsys):
+    assert gate_reset.main(["--netlist", str(tmp_path / "6_final.v"), "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_gate_reset_without_the_kit_prints_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert gate_reset.main(["--netlist", str(RTL), "--folder", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
