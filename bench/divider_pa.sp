@@ -28,7 +28,9 @@ Xsel5 SEL5_IN 0 0 VDD VDD SEL5 sky130_fd_sc_hd__buf_1
 Xsel6 SEL6_IN 0 0 VDD VDD SEL6 sky130_fd_sc_hd__buf_1
 Xsel7 SEL7_IN 0 0 VDD VDD SEL7 sky130_fd_sc_hd__buf_1
 
-Xdut VPA VDD 0 PA_EN TAP_FALL2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VTAP2 ew_divider_pa
+* block under test, its VDD current sensed on its own
+Viq VDD VDD_DUT 0
+Xdut VPA VDD_DUT 0 PA_EN TAP_FALL2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VTAP2 ew_divider_pa
 
 * next stage: comparator input switch and one input-pair gate
 XMswitch VTAP2 VDD GATE 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -82,17 +84,19 @@ foreach falling 1 0
   end
 end
 
-* string current from VPA at 1.98 V, on and off
+* string current from VPA at 1.98 V and the block's VDD current, on and off
 alter @Vpa[dc] = 1.98
 op
 let i_vpa_ua = -i(Vpa) * 1e6
-print i_vpa_ua
+let i_vdd_na = i(Viq) * 1e9
+print i_vpa_ua i_vdd_na
 
 alter @Ven[dc] = 0
 op
 let i_vpa_off_na = -i(Vpa) * 1e9
 let vtap_off = v(VTAP2)
-print i_vpa_off_na vtap_off
+let i_vdd_off_na = i(Viq) * 1e9
+print i_vpa_off_na vtap_off i_vdd_off_na
 .endc
 
 .end

@@ -16,12 +16,14 @@ HEADER = """\
 .subckt ew_divider_pa VPA VDD VSS PA_EN TAP_FALL2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VTAP2
 
 * enable buffer
-XMPE1 EN_B PA_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+* Every PMOS in the logic here is 0.5 um long, because a 0.15 um PMOS leaks about 30 nA per um of
+* width at ff_hot when off, and ten drivers would then draw 0.3 uA while PA_EN is low.
+XMPE1 EN_B PA_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNE1 EN_B PA_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPE2 EN EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ foot gate and ten drivers
+XMPE2 EN EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ foot gate and ten drivers
 XMNE2 EN EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 CEN EN VSS 10f $ enable line along the drivers, about 100 um
-XMPF1 TAP_RISE2 TAP_FALL2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+XMPF1 TAP_RISE2 TAP_FALL2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ TAP_FALL2 inverter
 XMNF1 TAP_RISE2 TAP_FALL2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * foot switch
@@ -59,28 +61,28 @@ CVTAP2 VTAP2 VSS 3f
 * gate driver: GATE follows IN and EN, falls at once and rises about 30 ns after both are high
 * LATE is held at VDD while the select is low and discharges through the resistor once it is high.
 .subckt ew_divider_pa_drive VDD VSS IN EN GATE
-XMPA1 SELECT_N IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NAND2
-XMPA2 SELECT_N EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPA1 SELECT_N IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2
+XMPA2 SELECT_N EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNA1 SELECT_N IN SELECT_S VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNA2 SELECT_S EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPB SELECT SELECT_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+XMPB SELECT SELECT_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNB SELECT SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * turn-on delay
-XMSET LATE SELECT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ recharges LATE in a few ns
+XMSET LATE SELECT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ recharges LATE in a few ns
 XMRUN LATE_R SELECT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRDELAY LATE LATE_R VSS sky130_fd_pr__res_high_po w=0.35 l={delay_l} $ the bias resistor's stripe width
 XCDELAY VSS LATE VSS VSS sky130_fd_pr__nfet_01v8 W={cap_w} L={cap_l} ad={cap_ad} as={cap_ad} pd={cap_pd} ps={cap_pd} $ gate capacitor, in inversion while LATE is above 0.6 V
 
 * GATE, NOR of SELECT_N and LATE
-XMPG1 GATE_P SELECT_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR2
-XMPG2 GATE LATE GATE_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPG1 GATE_P SELECT_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR2
+XMPG2 GATE LATE GATE_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNG1 GATE SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast turn-off
 XMNG2 GATE LATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ew_divider_pa_drive
 """
 
-DELAY_L = 204
+DELAY_L = 150
 CAP_W = 5
 CAP_L = 5
 
