@@ -135,13 +135,15 @@ module ew_monitor(VDD, VSS, VREF, RESET_N, POR_N, CMP, D0, D1, D2, D3, D4, CAL, 
         I(p) <+ V(p) - tanh((vdd - 0.5 * (vpor_rise + vpor_fall) + 0.5 * (vpor_rise - vpor_fall) * V(p)) / v_por_lin);
         I(p) <+ ddt(tau_por * V(p));
 
-        // POR_N release delay: asserts with the Schmitt trigger, releases t_por after it
+        // POR_N release delay: a lag that follows the trigger, fast down and slow up
+        // POR_N switches where the lag crosses one half, t_por after the trigger, so that its edge
+        // stays as sharp as the trigger's and the logic sees it at half the supply.
         target = 0.5 * (1.0 + V(p));
         rising = 0.5 * (1.0 + tanh((target - V(r)) / 0.02));
         rate = rising * ln(2.0) / t_por + (1.0 - rising) / tau_por;
         I(r) <+ (V(r) - target) * rate;
         I(r) <+ ddt(V(r));
-        por = V(r);
+        por = level(V(r), 0.5, 2e-3);
         V(POR_N, VSS) <+ vdd * por;
 
         // RESET_N: asserts at once, releases after t_release
