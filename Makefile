@@ -9,7 +9,8 @@ RTL := rtl/ew_cal.sv
 COSIM := bench/cosim
 
 IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_mismatch.vvp \
-	build/ew_cal_sweep_dip.vvp build/ew_cal_sweep_sag.vvp
+	build/ew_cal_sweep_dip.vvp build/ew_cal_sweep_sag.vvp build/ew_cal_sweep_pacal.vvp \
+	build/ew_cal_sweep_offset.vvp
 
 .PHONY: all deps sim test pytest signoff pending clean
 
@@ -24,20 +25,26 @@ build:
 build/ew_cal_cosim.vvp: $(RTL) $(COSIM)/ew_cal_cosim.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -o $@ $(filter %.sv,$^)
 
-# sweep timings match bench/cal.sp, mismatch.sp, caldip.sp and sag.sp
+# sweep timings match bench/cal.sp, mismatch.sp, caldip.sp, sag.sp, pacal.sp and offset.sp
 build/ew_cal_sweep_cal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=70000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_mismatch.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=195000 -Pew_cal_sweep.SWEEP2_START_NS=195000 \
+		-Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+
+build/ew_cal_sweep_offset.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.ZERO_START_NS=122000 -Pew_cal_sweep.ZERO_STOP_NS=182000 \
-		-Pew_cal_sweep.UNTRIM_START_NS=184000 -Pew_cal_sweep.UNTRIM_STOP_NS=238000 \
-		-Pew_cal_sweep.SWEEP_START_NS=245000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+		-Pew_cal_sweep.UNTRIM_START_NS=184000 -Pew_cal_sweep.UNTRIM_STOP_NS=238000 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_dip.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=110000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_sag.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=580000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+
+build/ew_cal_sweep_pacal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP2_START_NS=130000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 # Verilog-A model of the analog part
 build/ew_monitor.osdi: model/ew_monitor.va | build
@@ -121,6 +128,12 @@ model-records: all deps
 .PHONY: plots
 plots: deps
 	$(PYTHON) -m eupnea.plots --spec build/signoff/eupnea/spec --out doc
+
+# Comparator offset at zero correction, at the reset code and after trim over the 30 mismatch samples
+# at ss_cold, run outside CI
+.PHONY: offset-record
+offset-record: all deps
+	signoff sim bench/records.toml offset --corner ss_cold --samples 30 -j 4 --out build/records/offset
 
 # Late reference on the mismatch samples at ss_cold, run outside CI
 .PHONY: lateref

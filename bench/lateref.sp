@@ -19,7 +19,9 @@ Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 Bclk clk_src 0 v = v(vsup)*v(clk_unit)
 Rclk clk_src clk 1k
 
-Xdut vdd 0 vref clk reset_n ew_monitor
+* power-amplifier channel off, its supply at the corner's level
+Vpa vpa 0 {vpa}
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
 
 * reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1

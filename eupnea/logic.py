@@ -55,10 +55,10 @@ CYCLES_AFTER_CMP = START_EDGES + BITS * BIT_CYCLES + EXIT_CYCLES
 
 # Counted in clock edges after an input reaches the logic, the edge that first samples it being the first.
 # The second search leaves its idle state on the third edge after the later of PA_EN and RESET_N rises,
-# so CAL2 rises on the 13th after ten cycles for the second bias, and CAL2_DONE on the 42nd. A fall of
+# so CAL2 rises on the 19th after sixteen cycles for the second bias, and CAL2_DONE on the 48th. A fall of
 # either drops the search on the third edge, and PA_TAP takes a new PA_SEL code on the fourth.
 SYNC_EDGES = 2
-SETTLE2_CYCLES = 10
+SETTLE2_CYCLES = 16
 EDGES_TO_CAL2_DONE = SYNC_EDGES + SETTLE2_CYCLES + BITS * BIT_CYCLES + EXIT_CYCLES + 1
 DROP_EDGES = 3
 DECODE_EDGES = 4

@@ -8,12 +8,12 @@ from .waves import MeasureError
 CODES = 32
 
 
-def code_trace(waves, prefix="xdut."):
-    """The trim code at every sample, from the buffered D4..D0 against half the supply."""
+def code_trace(waves, prefix="xdut.", bits="d"):
+    """The trim code at every sample, from the buffered D4..D0 (E4..E0 for the second core) against half the supply."""
     half = 0.5 * waves["v(vdd)"]
     code = np.zeros(len(half), dtype=int)
     for bit in (4, 3, 2, 1, 0):
-        code = 2 * code + (waves[f"v({prefix}d{bit})"] > half)
+        code = 2 * code + (waves[f"v({prefix}{bits}{bit})"] > half)
     return code
 
 
@@ -36,15 +36,15 @@ def code_segments(time, code, start, shortest=0.5e-6):
     return segments
 
 
-def static_sweep(waves, start, prefix="xdut."):
+def static_sweep(waves, start, prefix="xdut.", bits="d", cmp="cmp"):
     """CMP at the end of each code step of the sweep that begins after start.
 
     Returns a list of 32 booleans, CMP high at codes 0 to 31. Each code is read at its last sample
     before the next code appears, so the comparator has had the whole step to settle.
     """
     t = waves["time"]
-    code = code_trace(waves, prefix)
-    cmp_high = waves[f"v({prefix}cmp)"] > 0.5 * waves["v(vdd)"]
+    code = code_trace(waves, prefix, bits)
+    cmp_high = waves[f"v({prefix}{cmp})"] > 0.5 * waves["v(vdd)"]
     segments = code_segments(t, code, start)
     zero = [number for number, (value, _, _) in enumerate(segments) if value == 0]
     if not zero:

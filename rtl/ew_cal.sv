@@ -28,7 +28,9 @@ module ew_cal (
 
   localparam int BIT_CYCLES = 5;
   localparam int EXIT_CYCLES = 4;
-  localparam int PA_SETTLE_CYCLES = 10;
+  // The second core's local bias lines settle in up to 9.1 us after PA_EN rises (ss_cold), so we wait
+  // sixteen cycles of the 1 MHz clock before the second search starts.
+  localparam int PA_SETTLE_CYCLES = 16;
 
   typedef enum logic [1:0] {
     START,

@@ -329,11 +329,19 @@ def case_of(kind, code2=21, **changes):
     return logic.Case(kind, 15, kind, code2=code2, **changes)
 
 
-def second_search(trigger, code2, done_edges=42):
+# edges after the trigger at which the second search's CAL2 rises, its code first moves, CAL2 falls and
+# CAL2_DONE rises
+CAL2_RISE = logic.SYNC_EDGES + logic.SETTLE2_CYCLES + 1
+CODE2_MOVES = CAL2_RISE + logic.BIT_CYCLES
+CAL2_FALL = logic.EDGES_TO_CAL2_DONE - logic.EXIT_CYCLES
+DONE2 = logic.EDGES_TO_CAL2_DONE
+
+
+def second_search(trigger, code2, done_edges=DONE2):
     """CAL2, CAL2_DONE, code and PA_RESET_N edges of a right second search after the trigger's input edge."""
     done = edge(done_edges, trigger) + LATER
-    return dict(cal2=[edge(13, trigger) + LATER, edge(38, trigger) + LATER], done2=[done],
-                codes2=[(0, 16), (edge(18, trigger), code2)], pa_reset=[done + 1.5e-6])
+    return dict(cal2=[edge(CAL2_RISE, trigger) + LATER, edge(CAL2_FALL, trigger) + LATER], done2=[done],
+                codes2=[(0, 16), (edge(CODE2_MOVES, trigger), code2)], pa_reset=[done + 1.5e-6])
 
 
 def pa_waves(code2=21, stop=logic.STOP, **changes):
@@ -370,11 +378,11 @@ def test_wrong_second_code_fails():
     assert "code 21 at CAL2_DONE, expected 20" in failed[0]
 
 
-@pytest.mark.parametrize("done_edges", [41, 43])
+@pytest.mark.parametrize("done_edges", [DONE2 - 1, DONE2 + 1])
 def test_second_search_one_edge_off_fails(done_edges):
     failed, _ = logic.check_case(case_of("pa"), pa_waves(**second_search(RELEASE, 21, done_edges)))
     assert names(failed) == ["cycles2"]
-    assert f"edge {done_edges} after" in failed[0] and "expected 42" in failed[0]
+    assert f"edge {done_edges} after" in failed[0] and f"expected {DONE2}" in failed[0]
 
 
 def test_second_search_counts_from_the_later_input():
@@ -434,7 +442,7 @@ def enable_waves(drop_edges=3, code2=21, **changes):
     drop = edge(drop_edges, fall) + LATER
     settings = dict(
         pa_en=list(ENABLE), cal2=first["cal2"] + second["cal2"], done2=first["done2"] + [drop] + second["done2"],
-        codes2=first["codes2"] + [(drop, 16), (edge(18, again), code2)],
+        codes2=first["codes2"] + [(drop, 16), (edge(CODE2_MOVES, again), code2)],
         pa_reset=first["pa_reset"] + [fall + 10e-9] + second["pa_reset"])
     settings.update(changes)
     return run_waves(second=settings, stop=200e-6)
@@ -454,7 +462,7 @@ def test_late_drop_fails():
 def test_cal2_done_held_while_pa_en_low_fails():
     waves = enable_waves()
     t = waves["time"]
-    low = (t > edge(3, ENABLE[1])) & (t < edge(42, ENABLE[2]))
+    low = (t > edge(3, ENABLE[1])) & (t < edge(DONE2, ENABLE[2]))
     waves["v(xdut.cal2_done)"] = np.where(low, LOGIC_HIGH, waves["v(xdut.cal2_done)"])
     failed, _ = logic.check_case(ENABLE_CASE, waves)
     assert "drop" in names(failed) and "pa_low" in names(failed)
@@ -481,16 +489,16 @@ def test_search_before_pa_en_rises_fails():
 
 # RESET_N falling during the second search
 
-FALL, BACK_AGAIN, LATE = 60.2e-6, 66.2e-6, (130.2e-6, 140.2e-6)
-RESET_CASE = case_of("pa_reset", window=(55e-6, 65e-6), stop=200e-6)
+FALL, BACK_AGAIN, LATE = 66.2e-6, 72.2e-6, (130.2e-6, 140.2e-6)
+RESET_CASE = case_of("pa_reset", window=(61e-6, 71e-6), stop=200e-6)
 
 
 def reset_fall_waves(abandon_edges=3, code2=21, late=LATE, **changes):
     drop = edge(abandon_edges, FALL) + LATER
     search = second_search(BACK_AGAIN, code2)
     settings = dict(
-        pa_en_initial=1, cal2=[edge(13, RELEASE) + LATER, drop] + search["cal2"], done2=search["done2"],
-        codes2=[(0, 16), (edge(18, RELEASE), 16 + 8), (drop, 16)] + search["codes2"][1:],
+        pa_en_initial=1, cal2=[edge(CAL2_RISE, RELEASE) + LATER, drop] + search["cal2"], done2=search["done2"],
+        codes2=[(0, 16), (edge(CODE2_MOVES, RELEASE), 16 + 8), (drop, 16)] + search["codes2"][1:],
         pa_reset=search["pa_reset"] + [late[0] + 10e-9, late[1] + 1.5e-6])
     settings.update(changes)
     return run_waves(reset=[RELEASE, FALL, BACK_AGAIN, *late], second=settings, stop=200e-6)
@@ -508,7 +516,7 @@ def test_late_abandon_fails():
 
 
 def test_search_that_keeps_its_bits_fails():
-    waves = reset_fall_waves(codes2=[(0, 16), (edge(18, RELEASE), 24)] + second_search(BACK_AGAIN, 21)["codes2"][1:])
+    waves = reset_fall_waves(codes2=[(0, 16), (edge(CODE2_MOVES, RELEASE), 24)] + second_search(BACK_AGAIN, 21)["codes2"][1:])
     failed, _ = logic.check_case(RESET_CASE, waves)
     assert names(failed) == ["abandoned"]
 

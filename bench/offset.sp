@@ -1,0 +1,39 @@
+* Eupnea-Watch offset record: calibrate, then slow falls with the search's code, zero correction and the reset code
+
+.include spice/ew_monitor.spice
+.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_offset.vvp"]
+
+* supply sequence
+* 10 us ramp and calibration, 1 mV/us fall 1.58 to 1.52 V with the search's code, then two 2 mV/us
+* falls 1.59 to 1.51 V, with 01111 forced from 122 to 182 us and 10000 from 184 to 238 us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 58u {vdd} 60u 1.58 120u 1.52 125u 1.70 133u 1.70 136u 1.59 176u 1.51
++ 181u 1.70 189u 1.70 192u 1.59 232u 1.51 237u {vdd} 240u {vdd})
+Rsupply vsup vdd 1
+
+* reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
+Bref vref_src 0 v = min(0.75*v(vsup), 0.9)
+Rref vref_src vref 10k
+Cref vref 0 1p
+
+* clock at the supply level, 1 MHz, 5 ns edges
+Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+Bclk clk_src 0 v = v(vsup)*v(clk_unit)
+Rclk clk_src clk 1k
+
+* power-amplifier channel off, its supply at the corner's level
+Vpa vpa 0 {vpa}
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
+
+* reset load
+Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1
+Cload reset_n 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+tran 5n 240u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+.endc
+.end
