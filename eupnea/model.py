@@ -24,6 +24,10 @@ FALL_STOP = "185u"
 # the shifted model runs stop once the code has been read
 SEARCH_STOP = "62u"
 
+# power-amplifier threshold codes, and the VPA at which bench/divider_pa.sp takes the string's current
+PA_CODES = range(8)
+PA_STRING_TEST = 1.98
+
 # schedule of bench/model_pa.sp, in seconds: the second code is read before VPA leaves its
 # corner level, and the code-3 trip is searched on the slow fall
 PA_CODE_TIME = 130e-6
@@ -74,7 +78,8 @@ def parameters(blocks):
     transistors' code.
 
     The power-amplifier channel's comparator is a second copy of the drawn core, so it takes the
-    same offset, step and shift. Its string keeps the model's own taps, the fixed tap table.
+    same offset, step and shift. Its sixteen tap ratios come from bench/divider_pa.sp, each taken with
+    VPA at that tap's own trip, and the string's resistance from its current at 1.98 V.
     t_por is POR_N's delay after the supply passes vpor_rise on the 10 us ramp of the model bench.
     """
     ratio_fall, ratio_rise, i_div = require(blocks["divider"], ["ratio_fall", "ratio_rise", "i_div"], "divider.sp")
@@ -95,6 +100,14 @@ def parameters(blocks):
     if vpor_rise <= vpor_fall:
         raise MeasureError(f"POR_N rises at {vpor_rise:.4g} V, not above its fall at {vpor_fall:.4g} V")
     t_fall_big, t_rise_big = require(blocks["decide"], ["t_fall_big_us", "t_rise_big_us"], "model_decide.sp")
+    names = [f"ratio_{side}{code}" for side in ("fall", "rise") for code in PA_CODES]
+    taps = dict(zip(names, require(blocks["divider_pa"], names, "divider_pa.sp")))
+    (i_vpa,) = require(blocks["divider_pa"], ["i_vpa_ua"], "divider_pa.sp")
+    if i_vpa <= 0:
+        raise MeasureError(f"the power-amplifier string draws {i_vpa:.3g} uA from VPA")
+    for code in PA_CODES:
+        if not 0 < taps[f"ratio_rise{code}"] < taps[f"ratio_fall{code}"] < 1:
+            raise MeasureError(f"the rising tap of code {code} does not sit below its falling tap")
     tau, v_speed = fit_comparator(2.0 * step, t_decide * 1e-6, BIG_OVERDRIVE, max(t_fall_big, t_rise_big) * 1e-6)
     os_cal = -1.5 * lsb * 1e-3
     return {
@@ -115,6 +128,8 @@ def parameters(blocks):
         "tau_assert": assert_ns * 1e-9 / math.log(2.0),
         "t_release": release_us * 1e-6,
         "iq": (i_div + iq_core + iq_stage2 + i_hold + i_bias) * 1e-6,
+        **{f"ratio_{side}_pa{code}": taps[f"ratio_{side}{code}"] for side in ("fall", "rise") for code in PA_CODES},
+        "r_string_pa": PA_STRING_TEST / (i_vpa * 1e-6),
     }
 
 
@@ -316,6 +331,7 @@ def measure(folder, vdd, vpa):
     blocks = {}
     try:
         blocks["divider"] = parse_figures(folder.run(folder.write("divider.sp", "divider.sp")))
+        blocks["divider_pa"] = parse_figures(folder.run(folder.write("divider_pa.sp", "divider_pa.sp")))
         blocks["comparator"] = parse_figures(folder.run(folder.write("comparator.sp", "comparator.sp")))
         (threshold,) = require(blocks["comparator"], ["offset_mv"], "comparator.sp")
         blocks["decide"] = parse_figures(folder.run(folder.write(
@@ -377,6 +393,9 @@ def measure(folder, vdd, vpa):
         "param_t_por_us": params["t_por"] * 1e6,
         "param_t_release_us": params["t_release"] * 1e6,
         "param_iq_ua": params["iq"] * 1e6,
+        "param_ratio_fall_pa3": params["ratio_fall_pa3"],
+        "param_ratio_rise_pa3": params["ratio_rise_pa3"],
+        "param_r_string_pa_mohm": params["r_string_pa"] * 1e-6,
     })
     return figures, problems
 

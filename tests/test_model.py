@@ -20,6 +20,9 @@ BLOCKS = {
     "hold": {"vpor_rise": 1.38, "vpor_fall": 1.36},
     "release": {"assert_ns": 3.0, "release_us": 1.5, "por_delay_us": 7.4, "i_hold": 0.5, "i_bias": 0.6},
     "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
+    "divider_pa": {**{f"ratio_fall{code}": tap / 432 for code, tap in enumerate((344, 327, 311, 297, 284, 272, 261, 251))},
+                   **{f"ratio_rise{code}": tap / 432 for code, tap in enumerate((335, 319, 304, 291, 278, 267, 256, 246))},
+                   "i_vpa_ua": 0.9},
 }
 
 
@@ -54,6 +57,33 @@ def test_second_comparator_copies_the_core():
     params = model.parameters(blocks())
     for first, second in (("os0", "os2"), ("step", "step2"), ("os_cal", "os_cal2")):
         assert params[second] == params[first]
+
+
+def test_pa_taps_and_string_from_the_divider():
+    params = model.parameters(blocks(ratio_fall3=0.6871))
+    assert params["ratio_fall_pa3"] == 0.6871
+    assert params["ratio_rise_pa3"] == pytest.approx(291 / 432)
+    assert params["ratio_fall_pa0"] == pytest.approx(344 / 432)
+    assert params["ratio_rise_pa7"] == pytest.approx(246 / 432)
+    # 0.9 uA at 1.98 V
+    assert params["r_string_pa"] == pytest.approx(2.2e6)
+
+
+def test_pa_rising_tap_above_its_falling_tap_fails():
+    with pytest.raises(MeasureError, match="code 5"):
+        model.parameters(blocks(ratio_rise5=0.64))
+
+
+def test_pa_string_without_current_fails():
+    with pytest.raises(MeasureError, match="draws"):
+        model.parameters(blocks(i_vpa_ua=0.0))
+
+
+def test_missing_pa_tap_fails():
+    missing = blocks()
+    del missing["divider_pa"]["ratio_rise6"]
+    with pytest.raises(MeasureError, match="ratio_rise6"):
+        model.parameters(missing)
 
 
 def test_por_delay_that_is_not_positive_fails():
