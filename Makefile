@@ -10,7 +10,7 @@ COSIM := bench/cosim
 
 IMAGES := build/ew_cal_cosim.vvp build/ew_cal_sweep_cal.vvp build/ew_cal_sweep_mismatch.vvp \
 	build/ew_cal_sweep_dip.vvp build/ew_cal_sweep_sag.vvp build/ew_cal_sweep_pacal.vvp \
-	build/ew_cal_sweep_offset.vvp
+	build/ew_cal_sweep_offset.vvp build/ew_cal_sweep_mismatch_pa.vvp
 
 .PHONY: all deps sim test pytest signoff pending clean
 
@@ -25,12 +25,15 @@ build:
 build/ew_cal_cosim.vvp: $(RTL) $(COSIM)/ew_cal_cosim.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -o $@ $(filter %.sv,$^)
 
-# sweep timings match bench/cal.sp, mismatch.sp, caldip.sp, sag.sp, pacal.sp and offset.sp
+# sweep timings match bench/cal.sp, mismatch.sp, caldip.sp, sag.sp, pacal.sp, offset.sp and mismatch_pa.sp
 build/ew_cal_sweep_cal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=70000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_mismatch.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
-	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=195000 -Pew_cal_sweep.SWEEP2_START_NS=195000 \
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=130000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+
+build/ew_cal_sweep_mismatch_pa.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=200000 -Pew_cal_sweep.SWEEP2_START_NS=200000 \
 		-Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_offset.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
@@ -44,7 +47,7 @@ build/ew_cal_sweep_sag.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
 	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP_START_NS=580000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 build/ew_cal_sweep_pacal.vvp: $(RTL) $(COSIM)/ew_cal_sweep.sv Makefile | build
-	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP2_START_NS=130000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
+	$(IVERILOG) -g2012 -Wall -Pew_cal_sweep.SWEEP2_START_NS=142000 -Pew_cal_sweep.STEP_CYCLES=4 -o $@ $(filter %.sv,$^)
 
 # Verilog-A model of the analog part
 build/ew_monitor.osdi: model/ew_monitor.va | build
@@ -134,6 +137,21 @@ plots: deps
 .PHONY: offset-record
 offset-record: all deps
 	signoff sim bench/records.toml offset --corner ss_cold --samples 30 -j 4 --out build/records/offset
+
+# The power-amplifier channel's trips at the eight codes at every corner, and both channels over the
+# 30 mismatch samples at ss_cold, on the whole monitor, run outside CI
+.PHONY: pa-trips pa-mismatch
+pa-trips: all deps
+	signoff sim bench/pa_records.toml patrips --corner tt,ss_cold,ff_hot -j 3 --out build/records/pa_trips
+
+pa-mismatch: all deps
+	signoff sim bench/pa_records.toml mismatch_pa --corner ss_cold --samples 30 -j 8 --out build/records/pa_mismatch
+
+# The sixteen tap ratios of the power-amplifier divider over the 30 mismatch samples at ss_cold, at the
+# DC operating point, run outside CI
+.PHONY: pa-tap-mismatch
+pa-tap-mismatch: all deps
+	signoff sim signoff/eupnea.toml divider_pa --corner ss_cold --samples 30 -j 4 --out build/records/pa_tap_mismatch
 
 # Late reference on the mismatch samples at ss_cold, run outside CI
 .PHONY: lateref

@@ -4,6 +4,7 @@
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/ew_monitor.spice
+.include $ROOT/bench/monitor_without_pa.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["ew_cal_sweep_cal.vvp"]
 
 * supply: 10 us ramp, then held for the search and the sweep
@@ -22,7 +23,7 @@ Rclk clk_src clk 1k
 
 * power-amplifier channel off, its supply at the corner's level
 Vpa vpa 0 {vpa}
-Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor_without_pa
 
 * reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1

@@ -1,6 +1,7 @@
 * Eupnea-Watch calibration with a supply dip to 1.1 V during the search, then a static code sweep
 
 .include spice/ew_monitor.spice
+.include bench/monitor_without_pa.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_dip.vvp"]
 
 * supply: 10 us ramp, the search starts, a 25 us dip to 1.1 V from 25 us, recovery, static sweep from 110 us
@@ -19,7 +20,7 @@ Rclk clk_src clk 1k
 
 * power-amplifier channel off, its supply at the corner's level
 Vpa vpa 0 {vpa}
-Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor_without_pa
 
 * reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1

@@ -1,6 +1,7 @@
 * Eupnea-Watch deep droop testbench: power-up, calibration, a droop to 0.5 V and the new calibration
 
 .include spice/ew_monitor.spice
+.include bench/monitor_without_pa.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_cosim.vvp"]
 
 * supply sequence
@@ -20,7 +21,7 @@ Rclk clk_src clk 1k
 
 * power-amplifier channel off, its supply at the corner's level
 Vpa vpa 0 {vpa}
-Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor_without_pa
 
 * reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1

@@ -53,7 +53,7 @@ foreach falling 1 0
     set taps = ( 344 327 311 297 284 272 261 251 )
   else
     set side = rise
-    set taps = ( 335 319 304 291 278 267 256 246 )
+    set taps = ( 336 320 305 291 279 267 257 247 )
     alter @Vfall[dc] = 0
   end
   set code = 0

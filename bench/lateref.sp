@@ -1,6 +1,7 @@
 * Eupnea-Watch late reference: calibrate with VREF held at 0 V until ref_delay, then a slow fall
 
 .include spice/ew_monitor.spice
+.include bench/monitor_without_pa.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_cosim.vvp"]
 
 * supply: 10 us ramp, calibration, 1 mV/us fall from 1.60 to 1.49 V
@@ -21,7 +22,7 @@ Rclk clk_src clk 1k
 
 * power-amplifier channel off, its supply at the corner's level
 Vpa vpa 0 {vpa}
-Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor_without_pa
 
 * reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1

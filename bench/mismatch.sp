@@ -1,15 +1,13 @@
-* Eupnea-Watch mismatch testbench: both channels calibrated, a slow fall of VPA and of the supply, static sweeps of both codes
+* Eupnea-Watch mismatch testbench: calibrate, a trimmed slow fall, static code sweep
 
-* run by eupnea.mismatch, which puts the project's root in place of $ROOT and sets pa_code from the
-* sample's seed, so the thirty samples turn through the eight codes
-.include header.spice
-.include cells.spice
-.include $ROOT/spice/ew_monitor.spice
-.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["ew_cal_sweep_mismatch.vvp"]
+.include spice/ew_monitor.spice
+.include bench/monitor_without_pa.spice
+.model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_mismatch.vvp"]
 
-* supply: 10 us ramp, both searches, 1 mV/us fall 1.58 to 1.52 V from 129 us, back to vdd for the
-* static sweeps of both codes from 195 us
-Vsupply vsup 0 pwl(0 0 10u {vdd} 127u {vdd} 129u 1.58 189u 1.52 194u {vdd} 323u {vdd})
+* supply sequence
+* 10 us ramp and calibration, 1 mV/us fall 1.58 to 1.52 V with the search's code, then back to vdd
+* for the static sweep from 130 us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 58u {vdd} 60u 1.58 120u 1.52 125u {vdd} 260u {vdd})
 Rsupply vsup vdd 1
 
 * reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
@@ -17,38 +15,25 @@ Bref vref_src 0 v = min(0.75*v(vsup), 0.9)
 Rref vref_src vref 10k
 Cref vref 0 1p
 
-* power-amplifier supply: 2 mV/us fall from 22 mV above the code's nominal trip to 22 mV below it
-.param pa_code=0
-.param pa_trip={1.13 + 0.06*pa_code}
-Vpa_src vpa_src 0 pwl(0 0 10u {vpa} 96u {vpa} 100u {pa_trip + 0.022} 122u {pa_trip - 0.022} 127u {vpa} 323u {vpa})
-Rpa vpa_src vpa 1
-
-* PA_SEL from pa_code
-.param sel2={floor(pa_code/4)} sel1={floor(pa_code/2) - 2*floor(pa_code/4)} sel0={pa_code - 2*floor(pa_code/2)}
-Bsel2 pa_sel2 0 v = {sel2} * v(vsup)
-Bsel1 pa_sel1 0 v = {sel1} * v(vsup)
-Bsel0 pa_sel0 0 v = {sel0} * v(vsup)
-
 * clock at the supply level, 1 MHz, 5 ns edges
 Vclk_unit clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 Bclk clk_src 0 v = v(vsup)*v(clk_unit)
 Rclk clk_src clk 1k
 
-* channel enabled from power-up
-Xdut vdd 0 vref clk reset_n vpa vdd pa_sel2 pa_sel1 pa_sel0 pa_reset_n ew_monitor
+* power-amplifier channel off, its supply at the corner's level
+Vpa vpa 0 {vpa}
+Xdut vdd 0 vref clk reset_n vpa 0 0 0 0 pa_reset_n ew_monitor_without_pa
 
-* reset loads
+* reset load
 Xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_1
 Cload reset_n 0 20f
-Xload_pa pa_reset_n 0 0 vdd vdd pa_reset_load sky130_fd_sc_hd__inv_1
-Cload_pa pa_reset_n 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vpa) v(reset_n) v(pa_reset_n) v(clk) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cmp2) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.e4)
-tran 5n 323u 0 20n
+save v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+tran 5n 260u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat v(vdd) v(vpa) v(reset_n) v(pa_reset_n) v(clk) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cmp2) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.e4)
+wrdata mismatch.dat v(vdd) v(reset_n) v(clk) v(xdut.cal_done) v(xdut.por_n) v(xdut.cmp) v(xdut.cal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 .endc
 .end

@@ -3,9 +3,9 @@
 .include spice/ew_monitor.spice
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_sweep_pacal.vvp"]
 
-* supply: 10 us ramp, both searches, a sag to 1.45 V from 72 us during the second search, recovery,
-* the second search again, static sweep of the second code from 130 us
-Vsupply vsup 0 pwl(0 0 10u {vdd} 72u {vdd} 74u 1.45 78u 1.45 80u {vdd} 262u {vdd})
+* supply: 10 us ramp, both searches, a sag to 1.45 V from 76 us during the second search, recovery,
+* the second search again, static sweep of the second code from 142 us
+Vsupply vsup 0 pwl(0 0 10u {vdd} 76u {vdd} 78u 1.45 82u 1.45 84u {vdd} 274u {vdd})
 Rsupply vsup vdd 1
 
 * reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
@@ -14,7 +14,7 @@ Rref vref_src vref 10k
 Cref vref 0 1p
 
 * power-amplifier supply at the corner's level, code 3
-Vpa_src vpa_src 0 pwl(0 0 10u {vpa} 262u {vpa})
+Vpa_src vpa_src 0 pwl(0 0 10u {vpa} 274u {vpa})
 Rpa vpa_src vpa 1
 Bsel sel_src 0 v = v(vsup)
 Rsel sel_src pa_sel 1k
@@ -36,7 +36,7 @@ Cload_pa pa_reset_n 0 20f
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(pa_reset_n) v(clk) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.cal2) v(xdut.cmp2) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.e4) v(xdut.por_n)
-tran 5n 262u 0 20n
+tran 5n 274u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata pacal.dat v(vdd) v(reset_n) v(pa_reset_n) v(clk) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.cal2) v(xdut.cmp2) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.e4) v(xdut.por_n)

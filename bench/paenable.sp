@@ -4,7 +4,7 @@
 .model ew_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ew_cal_cosim.vvp"]
 
 * supply: 10 us ramp, then held
-Vsupply vsup 0 pwl(0 0 10u {vdd} 200u {vdd})
+Vsupply vsup 0 pwl(0 0 10u {vdd} 210u {vdd})
 Rsupply vsup vdd 1
 
 * reference: a bandgap that follows the supply up to 1.2 V, then holds 0.9 V
@@ -13,12 +13,12 @@ Rref vref_src vref 10k
 Cref vref 0 1p
 
 * power-amplifier supply at the corner's level, with code 0 selected
-Vpa_src vpa_src 0 pwl(0 0 10u {vpa} 200u {vpa})
+Vpa_src vpa_src 0 pwl(0 0 10u {vpa} 210u {vpa})
 Rpa vpa_src vpa 1
 
-* PA_EN: on at 60 us, off at 118 us, on at 130 us, off at 140 us during the search, on again at 145 us
-Ven_unit en_unit 0 pwl(0 0 60u 0 60.005u 1 118u 1 118.005u 0 130u 0 130.005u 1 140u 1 140.005u 0
-+ 145u 0 145.005u 1 200u 1)
+* PA_EN: on at 60 us, off at 124 us, on at 136 us, off at 146 us during the search, on again at 151 us
+Ven_unit en_unit 0 pwl(0 0 60u 0 60.005u 1 124u 1 124.005u 0 136u 0 136.005u 1 146u 1 146.005u 0
++ 151u 0 151.005u 1 210u 1)
 Ben en_src 0 v = v(vsup)*v(en_unit)
 Ren en_src pa_en 1k
 
@@ -38,7 +38,7 @@ Cload_pa pa_reset_n 0 20f
 .control
 set num_threads=1
 save v(vdd) v(vpa) v(pa_en) v(reset_n) v(pa_reset_n) v(clk) i(vsupply) i(vpa_src) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.cal2) v(xdut.por_n)
-tran 5n 200u 0 20n
+tran 5n 210u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata paenable.dat v(vdd) v(vpa) v(pa_en) v(reset_n) v(pa_reset_n) v(clk) i(vsupply) i(vpa_src) v(xdut.cal_done) v(xdut.cal2_done) v(xdut.cal2) v(xdut.por_n)

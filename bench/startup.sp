@@ -16,13 +16,6 @@ Xdut VDD_BIAS 0 VBN VBP VCN VCP ew_bias
 Xloads VDD 0 VBN VBP VCN VCP bias_loads
 .include bench/bias_loads.spice
 
-* power-amplifier channel's local bias, off unless pa_en = 1, with the second core's lines loaded as
-* the shared ones are
-.param pa_en=0
-Bpa_en PA_EN 0 v = {pa_en} * v(VDD)
-Xpa_bias VDD 0 VBP PA_EN VBN2 VBP2 VCN2 VCP2 ew_pa_bias
-Xloads_pa VDD 0 VBN2 VBP2 VCN2 VCP2 bias_loads
-
 * mirrored unit current: a cascoded unit sink, as the comparator uses it
 Vsense VDD COPY_TOP 0
 Rcopy COPY_TOP COPY_DRAIN 1meg

@@ -377,3 +377,88 @@ the divider over 600 mismatch samples. The findings are G1 to G6 and five minor 
      - Minor
      - A metal 1 strap runs from every array column's source to the VSS rail.
      - ``tests/test_layout_core.py``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Before the power-amplifier channel was built, its plan was read against the landed monitor, and
+the review of the landed monitor still had three items open (E6 to E8). The findings on the plan are
+F1 to F5. The channel's plan already carried their fixes, and the table says what was built and what
+covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With VDD at 0 V and VPA at 1.98 V, PMOS halves of the tap switches would put p+ on the taps
+       in n-wells on VDD, about 3.5 uA from VPA into VDD, pulling a floating VDD toward a volt.
+     - Serious
+     - The string's switch is an NMOS at its foot. The tap mux is regular-threshold NMOS only, in
+       two levels, with its gates driven from VDD, and VTAP2 is tied to VSS while PA_EN is low. The
+       second core's own tap switch pair stays as drawn: with VDD off, VTAP2 rises at most 27.5 mV.
+       With VDD held at 0 V the whole monitor draws 0.24 to 1.09 nA from VPA, and a VDD floating
+       through 1 Mohm stays under 4 uV.
+     - rows ``pa_vdd_zero``, ``pa_vdd_floating`` and ``pa_vpa_floating`` at every corner; the fault
+       ``divider_pa_pmos_head`` (a PMOS head switch with its well on VDD) draws about 11 mA from VPA
+       there
+   * - F2
+     - Joining the cold second core's gates to the live shared bias lines steps VBP by about
+       0.3 V and resets the main channel.
+     - Serious
+     - ew_pa_bias takes one unit copy from the shared VBP, whose gate is never switched, into local
+       diodes. Its unit current is 0.99 to 1.03 times the shared one, the local lines settle in 5.8
+       to 9.1 us, and the shared VBP moves about 2 mV at the PA_EN edges.
+     - rows ``pa_enable_main_held``, ``pa_enable_por_held``, ``pa_bias_unit``, ``pa_bias_settle``,
+       ``bias_start_pa`` and ``bias_restart_pa`` at every corner
+   * - F3
+     - A second search waiting only for the first could start during a sag to 1.42 V, where the
+       comparator is not qualified, and keep a code up to 16 steps off.
+     - Serious
+     - The second search runs only while RESET_N and PA_EN are high, after the first search, and
+       starts again from the MSB when RESET_N falls during it.
+     - the logic testbench's case ``pa_reset_fall``; rows ``pa_code``, ``pa_sag_cuts_search`` and
+       ``pa_sag_hold`` on a sag to 1.45 V during the second search, at every corner
+   * - F4
+     - A four-cycle hold on a PA_SEL change would leave PA_RESET_N high for good with the clock
+       stopped, and assert up to 4 us late.
+     - Serious
+     - No hold. The decode register takes a code after two matching synchronised samples, and each
+       tap switch turns off at once and on 28 to 38 ns later, so the mux breaks before it makes.
+     - the logic testbench's case ``pa_select``; rows ``pa_sel_no_false_reset``, ``pa_sel_assert``
+       and ``pa_sel_assert_clockless`` at every corner
+   * - F5
+     - A slow fall through the eight codes at every mismatch sample would make each sample four to
+       five times longer.
+     - Serious
+     - One slow VPA fall a sample, at a code that turns with the sample, in a mismatch record of
+       both channels. With the channel's blocks in it, a whole-monitor run is 1.8 times slower with
+       all cores busy, so the record runs outside CI and the CI mismatch testbench keeps the main
+       channel alone.
+     - the rows of ``bench/pa_records.toml`` (``make pa-mismatch``); listed in ``signoff/pending``
+   * - E6
+     - The datasheet falls short of what a user designs with.
+     - Serious
+     - Not done yet.
+     - listed in ``signoff/pending`` (datasheet)
+   * - E7
+     - The model had no POR_N release delay and drew its supply current at 0 V.
+     - Minor
+     - POR_N follows a slow-up, fast-down lag after the Schmitt trigger and switches where the lag
+       crosses one half, with the delay measured from the hold block at the same corner. The supply
+       current is tanh(VDD / 0.4 V) times the measured current. The datasheet's wording is not
+       mended yet.
+     - the model testbench's rows; ``tests/test_model.py``; the datasheet is listed in
+       ``signoff/pending``
+   * - E8
+     - Only the RTL passed the reset test.
+     - Minor
+     - The flow testbench runs the same reset test on the routed netlist with the kit's cell models
+       in Icarus (``flow/gate_reset.py``). A copy of that netlist with CAL2_DONE's reset pin tied
+       high, made by hand once, gave two unknown bits.
+     - row ``gate_reset``

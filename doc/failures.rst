@@ -266,3 +266,43 @@ model's own offset at codes 0, 8, 24 and 31 and runs two searches with os0 shift
 and 27, each held against the core. On commit 1db5067 the sound model is within 0.080 to 0.085 of
 a code step at tt, ss_cold and ff_hot and finds codes 4 and 27 exactly, and the halved bit gives
 4.05 steps and codes 8 and 31 at every corner (``signoff sim signoff/eupnea.toml model``).
+
+Power-amplifier hysteresis over 40 mV at code 7
+-----------------------------------------------
+
+The first rising taps of ew_divider_pa (335, 319, 304, 291, 278, 267, 256 and 246 units) gave a
+static hysteresis of 26.8 to 31.5 mV. On the whole monitor at tt, with VPA at 2 mV/us and PA_RESET_N
+released through its 1.5 us filter, the comparator's delay added about 8.5 mV, and the measured
+hysteresis was 35.1 to 40.1 mV, over the 40 mV limit at code 7 (``patrips`` at tt on commit
+627928d). A unit of the string is 3.3 mV at code 0 and 6.2 mV at code 7, so the rising taps now
+sit one unit lower at codes 0, 1, 2, 4, 6 and 7 (336, 320, 305, 291, 279, 267, 257 and 247 units),
+for a static hysteresis of 23.2 to 27.0 mV.
+
+Second search against a slow local bias
+---------------------------------------
+
+The logic first waited ten cycles after PA_EN rose before the second search. The local bias lines
+of ew_pa_bias take 9.1 us to come within 1% of a unit current at ss_cold (``pa_bias`` testbench),
+which left 0.9 us at the 1 MHz clock. The wait is now sixteen cycles, and the row
+``pa_bias_settle`` holds the settling time against it.
+
+Three monitors in one testbench
+-------------------------------
+
+The first testbench of the VPA current with VDD off put three monitors in one deck, one for each
+case. Icarus serves one d_cosim instance a run, so the second and third got no logic ("mismatched
+XSPICE/co-simulator input counts: 9/0") and the run failed. The testbench now takes one monitor
+through the three cases one after another.
+
+Whole-monitor runs slowed by the power-amplifier channel
+--------------------------------------------------------
+
+The channel adds 488 transistors to the 390 of the main channel (the second core's extracted
+netlist alone holds 224), and 432 string units with two resistors and two capacitors each. Run side
+by side at tt, the monitor testbench took 497 s with the channel's blocks and 103 s on commit
+842c69c without them, and with all eight cores busy a whole-monitor sample with the channel took
+2.45 s a simulated microsecond against 1.34 s before. CI would have run for well over two hours. The
+long testbenches that the channel does not change now run ``ew_monitor_without_pa``
+(``bench/monitor_without_pa.spice``), the monitor without the channel's analog blocks, and the
+channel's own testbenches run the whole monitor. The eight-code trip sweep and the two-channel
+mismatch record run outside CI. These are listed in ``signoff/pending``.

@@ -1,66 +1,42 @@
-"""The mismatch testbench (bench/mismatch.sp): both channels calibrated on one sample, each against its static sweep."""
+"""Figures of the mismatch testbench (bench/mismatch.sp), one sample a run."""
 
-import argparse
-import os
-import pathlib
 import sys
 
 from .measure import code_at, logic_edges, value_at
 from .monitor import calibration, trim_bits
-from .patrips import nominal_trip
-from .run import ROOT, link_image, run_ngspice, substitute
+from .offset import input_offset_mv
 from .sweep import static_code, static_sweep, transitions
-from .waves import MeasureError, print_figures, read_wrdata
+from .waves import MeasureError, post_main
 
 # schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
-TRIMMED_FALL = (129e-6, 189e-6)
-PA_FALL = (100e-6, 122e-6)
-SWEEP_START = 195e-6
+TRIMMED_FALL = (60e-6, 120e-6)
+SWEEP_START = 130e-6
 CODE_TIME = 57e-6
-PA_CODE_TIME = 98e-6
-PA_CODES = 8
-IMAGE = "ew_cal_sweep_mismatch.vvp"
-DECK = "mismatch.sp"
 
-SIGNALS = ("v(vdd)", "v(vpa)", "v(reset_n)", "v(pa_reset_n)", "v(clk)", "v(xdut.cal_done)", "v(xdut.cal2_done)",
-           "v(xdut.por_n)", "v(xdut.cmp)", "v(xdut.cmp2)", "v(xdut.d0)", "v(xdut.d1)", "v(xdut.d2)", "v(xdut.d3)",
-           "v(xdut.d4)", "v(xdut.e0)", "v(xdut.e1)", "v(xdut.e2)", "v(xdut.e3)", "v(xdut.e4)")
+SIGNALS = ("v(vdd)", "v(reset_n)", "v(clk)", "v(xdut.cal_done)", "v(xdut.por_n)", "v(xdut.cmp)",
+           "v(xdut.d0)", "v(xdut.d1)", "v(xdut.d2)", "v(xdut.d3)", "v(xdut.d4)")
 
 
-def pa_code_for(seed):
-    """The power-amplifier code of a sample: the samples, numbered from 1, turn through the eight codes."""
-    return (seed - 1) % PA_CODES
-
-
-def first_fall(edges, span, what):
-    found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
-    if not found:
-        raise MeasureError(f"{what} does not fall during its slow fall")
-    return found[0]
-
-
-def measure(waves, pa_code):
+def measure(waves):
     t, vdd = waves["time"], waves["v(vdd)"]
     t_done, _, cycles = calibration(waves)
     if t_done >= CODE_TIME:
-        raise MeasureError(f"CAL_DONE rises at {t_done * 1e6:.1f} us, after the code is read")
-    t_done2 = [when for when, rising in logic_edges(t, waves["v(xdut.cal2_done)"], vdd, start=t_done) if rising]
-    if not t_done2 or t_done2[0] >= PA_CODE_TIME:
-        raise MeasureError("CAL2_DONE does not rise before the VPA fall")
+        raise MeasureError(f"CAL_DONE rises at {t_done * 1e6:.1f} us, after the trimmed fall has begun")
+    edges = logic_edges(t, waves["v(reset_n)"], vdd, start=t_done)
 
-    trimmed = value_at(t, vdd, first_fall(logic_edges(t, waves["v(reset_n)"], vdd, start=t_done), TRIMMED_FALL,
-                                          "RESET_N"))
-    pa_trip = value_at(t, waves["v(vpa)"], first_fall(logic_edges(t, waves["v(pa_reset_n)"], vdd, start=t_done2[0]),
-                                                      PA_FALL, "PA_RESET_N"))
+    def trip(span, name):
+        found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
+        if not found:
+            raise MeasureError(f"RESET_N does not fall during the {name} fall")
+        return value_at(t, vdd, found[0])
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
+    trimmed = trip(TRIMMED_FALL, "trimmed")
     levels = static_sweep(waves, SWEEP_START)
     expected = static_code(levels)
-    code2 = code_at(t, [waves[f"v(xdut.e{bit})"] for bit in (4, 3, 2, 1, 0)], vdd, PA_CODE_TIME)
-    levels2 = static_sweep(waves, SWEEP_START, bits="e", cmp="cmp2")
-    expected2 = static_code(levels2)
     return {
         "vtrip_fall": trimmed,
+        "offset_after_mv": input_offset_mv(trimmed),
         "cycles": cycles,
         "code": code,
         "code_static": expected,
@@ -69,41 +45,11 @@ def measure(waves, pa_code):
         "sweep_transitions": transitions(levels),
         "cmp_at_code0": int(levels[0]),
         "cmp_at_code31": int(levels[-1]),
-        "pa_code": pa_code,
-        "pa_vtrip_fall": pa_trip,
-        "pa_trip_error_mv": (pa_trip - nominal_trip(pa_code)) * 1e3,
-        "code2": code2,
-        "code2_static": expected2,
-        "code2_error": abs(code2 - expected2),
-        "code2_margin": min(code2, 31 - code2),
-        "sweep2_transitions": transitions(levels2),
     }
 
 
-def run(folder, pa_code):
-    """Run bench/mismatch.sp in folder with the sample's code, and return the path of its waveforms."""
-    text = (ROOT / "bench" / DECK).read_text().replace("$ROOT", str(ROOT))
-    text = substitute(text, ".param pa_code=0", f".param pa_code={pa_code}", f"bench/{DECK}")
-    link_image(folder, IMAGE)
-    (folder / DECK).write_text(text)
-    run_ngspice(folder, DECK)
-    return folder / "mismatch.dat"
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", help="measure this wrdata file instead of running the deck")
-    parser.add_argument("--pa-code", type=int, help="the power-amplifier code (default: from $SIGNOFF_SEED)")
-    args = parser.parse_args(argv)
-    try:
-        pa_code = args.pa_code if args.pa_code is not None else pa_code_for(int(os.environ.get("SIGNOFF_SEED", "1")))
-        path = args.data or str(run(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), pa_code))
-        figures = measure(read_wrdata(path, SIGNALS), pa_code)
-    except MeasureError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post_main("mismatch", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

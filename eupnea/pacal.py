@@ -9,8 +9,8 @@ from .sweep import static_code, static_sweep, transitions
 from .waves import MeasureError, post_main
 
 # schedule of bench/pacal.sp and ew_cal_sweep_pacal.vvp, in seconds
-SAG = (72e-6, 80e-6)
-SWEEP_START = 130e-6
+SAG = (76e-6, 84e-6)
+SWEEP_START = 142e-6
 
 SIGNALS = ("v(vdd)", "v(reset_n)", "v(pa_reset_n)", "v(clk)", "v(xdut.cal_done)", "v(xdut.cal2_done)", "v(xdut.cal2)",
            "v(xdut.cmp2)", "v(xdut.e0)", "v(xdut.e1)", "v(xdut.e2)", "v(xdut.e3)", "v(xdut.e4)", "v(xdut.por_n)")

@@ -9,12 +9,12 @@ from .waves import MeasureError, post_main
 
 # schedule of bench/paenable.sp, in seconds
 ENABLE = 60e-6
-DISABLE = 118e-6
-ENABLE_AGAIN = 130e-6
-SHORT_DISABLE = 140e-6
+DISABLE = 124e-6
+ENABLE_AGAIN = 136e-6
+SHORT_DISABLE = 146e-6
 # whole clock periods, so every window holds the same clock edges
-CURRENT_ON = (108.5e-6, 116.5e-6)
-CURRENT_OFF = (124.5e-6, 129.5e-6)
+CURRENT_ON = (114.5e-6, 122.5e-6)
+CURRENT_OFF = (130.5e-6, 135.5e-6)
 BEFORE_ENABLE = (54.5e-6, 59.5e-6)
 
 SIGNALS = ("v(vdd)", "v(vpa)", "v(pa_en)", "v(reset_n)", "v(pa_reset_n)", "v(clk)", "i(vsupply)", "i(vpa_src)",

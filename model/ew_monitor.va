@@ -59,15 +59,15 @@ module ew_monitor(VDD, VSS, VREF, RESET_N, POR_N, CMP, D0, D1, D2, D3, D4, CAL, 
     parameter real ratio_fall_pa5 = 272.0 / 432.0 from (0:1);
     parameter real ratio_fall_pa6 = 261.0 / 432.0 from (0:1);
     parameter real ratio_fall_pa7 = 251.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa0 = 335.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa1 = 319.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa2 = 304.0 / 432.0 from (0:1);
+    parameter real ratio_rise_pa0 = 336.0 / 432.0 from (0:1);
+    parameter real ratio_rise_pa1 = 320.0 / 432.0 from (0:1);
+    parameter real ratio_rise_pa2 = 305.0 / 432.0 from (0:1);
     parameter real ratio_rise_pa3 = 291.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa4 = 278.0 / 432.0 from (0:1);
+    parameter real ratio_rise_pa4 = 279.0 / 432.0 from (0:1);
     parameter real ratio_rise_pa5 = 267.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa6 = 256.0 / 432.0 from (0:1);
-    parameter real ratio_rise_pa7 = 246.0 / 432.0 from (0:1);
-    parameter real r_string_pa = 2.2e6 from (0:inf);
+    parameter real ratio_rise_pa6 = 257.0 / 432.0 from (0:1);
+    parameter real ratio_rise_pa7 = 247.0 / 432.0 from (0:1);
+    parameter real r_string_pa = 3.0e6 from (0:inf);
 
     // second comparator: offset at zero correction, half a code step and the shift while CAL2 is
     // high, as for the first

@@ -3,6 +3,15 @@
 * The calibration logic is the d_cosim model ew_cal_logic, which each testbench defines with the compiled
 * Icarus image that it runs (the product logic alone, or wrapped with a testbench override).
 .subckt ew_monitor VDD VSS VREF CLK RESET_N VPA PA_EN PA_SEL2 PA_SEL1 PA_SEL0 PA_RESET_N
+Xmain VDD VSS VREF RESET_N VBP CMP POR_N CAL D0 D1 D2 D3 D4 CAL_DONE WAIT ew_monitor_main
+Xpa VDD VSS VREF VPA PA_EN VBP RESET_N PA_RESET_N CMP2 CAL2 CAL2_DONE E0 E1 E2 E3 E4
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ew_monitor_pa
+Xlogic VDD VSS CLK POR_N CMP RESET_N PA_EN CMP2 PA_SEL2 PA_SEL1 PA_SEL0 D0 D1 D2 D3 D4 CAL CAL_DONE WAIT
++ E0 E1 E2 E3 E4 CAL2 CAL2_DONE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ew_monitor_logic
+.ends ew_monitor
+
+* main channel
+.subckt ew_monitor_main VDD VSS VREF RESET_N VBP CMP POR_N CAL D0 D1 D2 D3 D4 CAL_DONE WAIT
 
 * bias and divider
 Xbias VDD VSS VBN VBP VCN VCP ew_bias
@@ -15,13 +24,27 @@ Xstage2 VDD VSS OUT VBP CMP ew_stage2
 * reset hold
 Xhold VDD VSS VBP CMP CAL_DONE WAIT POR_N RESET_N TAP_FALL ew_hold
 
+Xwires VSS VBN VBP VCN VCP VTAP TAP_FALL OUT CMP CAL D0 D1 D2 D3 D4 CAL_DONE WAIT POR_N RESET_N
++ ew_monitor_wires
+.ends ew_monitor_main
+
 * power-amplifier channel
 * Its bias lines are local copies, so PA_EN never switches a load onto the shared lines.
+.subckt ew_monitor_pa VDD VSS VREF VPA PA_EN VBP RESET_N PA_RESET_N CMP2 CAL2 CAL2_DONE E0 E1 E2 E3 E4
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 Xbias_pa VDD VSS VBP PA_EN VBN2 VBP2 VCN2 VCP2 ew_pa_bias
 Xdivider_pa VPA VDD VSS PA_EN TAP_FALL2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VTAP2 ew_divider_pa
 Xcore2 VDD VSS VTAP2 VREF CAL2 VBN2 VBP2 VCN2 VCP2 E0 E1 E2 E3 E4 OUT2 ew_core
 Xstage2_pa VDD VSS OUT2 VBP2 PA_EN CMP2 ew_stage2_pa
 Xpa_gate VDD VSS VBP CMP2 RESET_N PA_EN CAL2_DONE PA_RESET_N TAP_FALL2 ew_pa_gate
+
+Xwires_pa VSS VBN2 VBP2 VCN2 VCP2 VTAP2 TAP_FALL2 OUT2 CMP2 CAL2 E0 E1 E2 E3 E4 CAL2_DONE PA_RESET_N
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ew_monitor_wires_pa
+.ends ew_monitor_pa
+
+* calibration logic and its kit buffers
+.subckt ew_monitor_logic VDD VSS CLK POR_N CMP RESET_N PA_EN CMP2 PA_SEL2 PA_SEL1 PA_SEL0
++ D0 D1 D2 D3 D4 CAL CAL_DONE WAIT E0 E1 E2 E3 E4 CAL2 CAL2_DONE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 
 * logic inputs through kit buffers
 Xbuf_clk CLK VSS VSS VDD VDD CLK_BUF sky130_fd_sc_hd__buf_1
@@ -76,12 +99,7 @@ Xbuf_sel3 SEL3_L VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_1
 Xbuf_sel2 SEL2_L VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_1
 Xbuf_sel1 SEL1_L VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_1
 Xbuf_sel0 SEL0_L VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_1
-
-Xwires VSS VBN VBP VCN VCP VTAP TAP_FALL OUT CMP CAL D0 D1 D2 D3 D4 CAL_DONE WAIT POR_N RESET_N
-+ ew_monitor_wires
-Xwires_pa VSS VBN2 VBP2 VCN2 VCP2 VTAP2 TAP_FALL2 OUT2 CMP2 CAL2 E0 E1 E2 E3 E4 CAL2_DONE PA_RESET_N
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ew_monitor_wires_pa
-.ends ew_monitor
+.ends ew_monitor_logic
 
 * estimated wire loads between blocks
 .subckt ew_monitor_wires VSS VBN VBP VCN VCP VTAP TAP_FALL OUT CMP CAL D0 D1 D2 D3 D4 CAL_DONE WAIT

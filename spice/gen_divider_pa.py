@@ -5,7 +5,7 @@ from pathlib import Path
 
 UNITS = 432
 FALL_TAPS = (344, 327, 311, 297, 284, 272, 261, 251)
-RISE_TAPS = (335, 319, 304, 291, 278, 267, 256, 246)
+RISE_TAPS = (336, 320, 305, 291, 279, 267, 257, 247)
 # 20 squares give 2.5 Mohm at the low-resistance corner, 0.8 uA from 1.98 V; 20 um2 a unit keeps
 # the ratio's sigma near 0.02% at code 7 (1 mV at the trip over 3 sigma)
 UNIT = "w=1 l=20"

@@ -21,7 +21,7 @@ BLOCKS = {
     "release": {"assert_ns": 3.0, "release_us": 1.5, "por_delay_us": 7.4, "i_hold": 0.5, "i_bias": 0.6},
     "decide": {"t_fall_big_us": 0.5, "t_rise_big_us": 0.6},
     "divider_pa": {**{f"ratio_fall{code}": tap / 432 for code, tap in enumerate((344, 327, 311, 297, 284, 272, 261, 251))},
-                   **{f"ratio_rise{code}": tap / 432 for code, tap in enumerate((335, 319, 304, 291, 278, 267, 256, 246))},
+                   **{f"ratio_rise{code}": tap / 432 for code, tap in enumerate((336, 320, 305, 291, 279, 267, 257, 247))},
                    "i_vpa_ua": 0.9},
 }
 
@@ -64,7 +64,7 @@ def test_pa_taps_and_string_from_the_divider():
     assert params["ratio_fall_pa3"] == 0.6871
     assert params["ratio_rise_pa3"] == pytest.approx(291 / 432)
     assert params["ratio_fall_pa0"] == pytest.approx(344 / 432)
-    assert params["ratio_rise_pa7"] == pytest.approx(246 / 432)
+    assert params["ratio_rise_pa7"] == pytest.approx(247 / 432)
     # 0.9 uA at 1.98 V
     assert params["r_string_pa"] == pytest.approx(2.2e6)
 
