@@ -3,14 +3,11 @@
 import os
 import sys
 
+from .patrips import nominal_trip
 from .waves import parse_figures, print_figures
 
 CODES = 8
 REFERENCE = 0.9
-
-
-def nominal_trip(code):
-    return 1.55 - 0.06 * (7 - code)
 
 
 def measure(figures):

@@ -65,6 +65,14 @@ def logic_edges(time, signal, supply, low=0.1, high=0.9, start=None):
     return edges
 
 
+def first_fall(edges, span, problem):
+    """Time of the first falling edge of logic_edges within span; problem is the error when there is none."""
+    found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
+    if not found:
+        raise MeasureError(problem)
+    return found[0]
+
+
 def window(time, start, stop):
     if stop <= start:
         raise MeasureError(f"empty window {start:g} to {stop:g} s")

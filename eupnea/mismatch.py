@@ -2,7 +2,7 @@
 
 import sys
 
-from .measure import code_at, logic_edges, value_at
+from .measure import code_at, first_fall, logic_edges, value_at
 from .monitor import calibration, trim_bits
 from .offset import input_offset_mv
 from .sweep import static_code, static_sweep, transitions
@@ -25,10 +25,7 @@ def measure(waves):
     edges = logic_edges(t, waves["v(reset_n)"], vdd, start=t_done)
 
     def trip(span, name):
-        found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
-        if not found:
-            raise MeasureError(f"RESET_N does not fall during the {name} fall")
-        return value_at(t, vdd, found[0])
+        return value_at(t, vdd, first_fall(edges, span, f"RESET_N does not fall during the {name} fall"))
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
     trimmed = trip(TRIMMED_FALL, "trimmed")

@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from .measure import code_at, logic_edges, value_at
+from .measure import code_at, first_fall, logic_edges, value_at
 from .monitor import calibration, trim_bits
 from .patrips import nominal_trip
 from .run import ROOT, link_image, run_ngspice, substitute
@@ -32,13 +32,6 @@ def pa_code_for(seed):
     return (seed - 1) % PA_CODES
 
 
-def first_fall(edges, span, what):
-    found = [when for when, rising in edges if not rising and span[0] <= when <= span[1]]
-    if not found:
-        raise MeasureError(f"{what} does not fall during its slow fall")
-    return found[0]
-
-
 def measure(waves, pa_code):
     t, vdd = waves["time"], waves["v(vdd)"]
     t_done, _, cycles = calibration(waves)
@@ -49,9 +42,9 @@ def measure(waves, pa_code):
         raise MeasureError("CAL2_DONE does not rise before the VPA fall")
 
     trimmed = value_at(t, vdd, first_fall(logic_edges(t, waves["v(reset_n)"], vdd, start=t_done), TRIMMED_FALL,
-                                          "RESET_N"))
+                                          "RESET_N does not fall during its slow fall"))
     pa_trip = value_at(t, waves["v(vpa)"], first_fall(logic_edges(t, waves["v(pa_reset_n)"], vdd, start=t_done2[0]),
-                                                      PA_FALL, "PA_RESET_N"))
+                                                      PA_FALL, "PA_RESET_N does not fall during its slow fall"))
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
     levels = static_sweep(waves, SWEEP_START)
