@@ -460,5 +460,5 @@ covers each one.
      - Minor
      - The flow testbench runs the same reset test on the routed netlist with the kit's cell models
        in Icarus (``flow/gate_reset.py``). A copy of that netlist with CAL2_DONE's reset pin tied
-       high, made by hand once, gave two unknown bits.
+       high gave two unknown bits, in one run outside CI.
      - row ``gate_reset``

@@ -276,7 +276,8 @@ released through its 1.5 us filter, the comparator's delay added about 8.5 mV, a
 hysteresis was 35.1 to 40.1 mV, over the 40 mV limit at code 7 (``patrips`` at tt on commit
 627928d). A unit of the string is 3.3 mV at code 0 and 6.2 mV at code 7, so the rising taps now
 sit one unit lower at codes 0, 1, 2, 4, 6 and 7 (336, 320, 305, 291, 279, 267, 257 and 247 units),
-for a static hysteresis of 23.2 to 27.0 mV.
+for a static hysteresis of 23.2 to 27.0 mV. The same testbench then gave 30.1 to 37.5 mV over the
+eight codes and three corners (commit af1ad3d, in the Records).
 
 Second search against a slow local bias
 ---------------------------------------
@@ -300,8 +301,8 @@ Whole-monitor runs slowed by the power-amplifier channel
 The channel adds 488 transistors to the 390 of the main channel (the second core's extracted
 netlist alone holds 224), and 432 string units with two resistors and two capacitors each. Run side
 by side at tt, the monitor testbench took 497 s with the channel's blocks and 103 s on commit
-842c69c without them, and with all eight cores busy a whole-monitor sample with the channel took
-2.45 s a simulated microsecond against 1.34 s before. CI would have run for well over two hours. The
+842c69c without them, and with all eight cores busy a whole-monitor mismatch sample with the
+channel took about 2.4 s a simulated microsecond against 1.34 s before. CI would have run for well over two hours. The
 long testbenches that the channel does not change now run ``ew_monitor_without_pa``
 (``bench/monitor_without_pa.spice``), the monitor without the channel's analog blocks, and the
 channel's own testbenches run the whole monitor. The eight-code trip sweep and the two-channel

@@ -196,6 +196,105 @@ first drawn. The draws differ between the two netlists, so the samples do not ma
      - 9 to 20
      - 11 to 19
 
+Power-amplifier trips at the eight codes
+----------------------------------------
+
+``make pa-trips`` runs ``bench/patrips.sp`` on the whole monitor at the three corners, on commit
+af1ad3d. Both searches end by 101.5 us, then PA_SEL steps through the eight codes, 40 us each, with
+VPA falling and rising at 2 mV/us through each code's trips, and PA_RESET_N gives the trip. Every
+code's falling trip lies within 2.21 mV of its nominal value, the hysteresis is 30.1 to 37.5 mV,
+RESET_N stays high throughout, and no PA_SEL change resets the channel. PA_RESET_N asserts 0.05 to
+0.94 us after VPA crosses 50 mV below the code-7 trip at 0.1 V/us, and 0.27 to 0.44 us after the
+decode register takes a trip above VPA with the clock stopped. Each run took 26 minutes beside other
+simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Nominal, V
+     - Falling trip at tt, V
+     - at ss_cold, V
+     - at ff_hot, V
+     - Hysteresis at tt, mV
+     - at ss_cold, mV
+     - at ff_hot, mV
+   * - 0
+     - 1.13
+     - 1.1293
+     - 1.1292
+     - 1.1297
+     - 34.4
+     - 36.7
+     - 33.0
+   * - 1
+     - 1.19
+     - 1.1881
+     - 1.1879
+     - 1.1885
+     - 33.8
+     - 36.0
+     - 32.3
+   * - 2
+     - 1.25
+     - 1.2492
+     - 1.2490
+     - 1.2496
+     - 32.5
+     - 34.8
+     - 31.0
+   * - 3
+     - 1.31
+     - 1.3081
+     - 1.3079
+     - 1.3086
+     - 35.1
+     - 37.4
+     - 33.6
+   * - 4
+     - 1.37
+     - 1.3680
+     - 1.3678
+     - 1.3685
+     - 32.8
+     - 35.1
+     - 31.2
+   * - 5
+     - 1.43
+     - 1.4284
+     - 1.4282
+     - 1.4289
+     - 35.1
+     - 37.5
+     - 33.6
+   * - 6
+     - 1.49
+     - 1.4887
+     - 1.4885
+     - 1.4892
+     - 31.7
+     - 34.0
+     - 30.1
+   * - 7
+     - 1.55
+     - 1.5480
+     - 1.5478
+     - 1.5486
+     - 33.7
+     - 36.1
+     - 32.1
+
+Power-amplifier tap ratios over mismatch
+----------------------------------------
+
+``make pa-tap-mismatch`` runs the divider testbench of the power-amplifier channel over the 30
+mismatch samples at ss_cold, at the DC operating point with VPA at each tap's own trip, on commit
+af1ad3d. Each of the sixteen tap ratios spreads with a sigma of 7.9e-5 to 1.14e-4, which is 0.14 mV
+at the code-0 trip (1.13 V), 0.21 mV at code 3 and 0.21 mV at code 7 (1.55 V), so three sigma stay
+under 0.65 mV at every code. The worst static falling trip over the samples lies 1.41 mV from its
+nominal value (the taps alone place it within 0.96 mV at ss_cold), and the static hysteresis stays
+within 22.96 to 27.35 mV.
+
 CI time
 -------
 
@@ -286,10 +385,29 @@ divider and bias drawings were mended. The CI run of commit 33e8377 on an earlie
 1362 s for all of the checks of that commit, so most of the difference lies in the machine and not
 in the repairs.
 
-The second channel adds a calibration of the second core and one slow fall of VPA to every
-mismatch sample. At this speed each simulated microsecond of a sample costs about 1.3 s, and 30
-samples on 8 cores add about 5 s of CI time for each microsecond added to the testbench. A second
-search of 40 us and a fall of 60 mV at 1 mV/us with 10 us to settle, about 110 us in all, would add
-about 150 s a sample and 9 minutes to CI. That is the budget the second channel must keep, and it
-should come with a cut elsewhere (the static sweep of 32 codes takes 128 us of every sample), since
-CI is already over its aim of 30 minutes.
+The power-amplifier channel more than doubles the monitor's transistors: it adds 488 to the main
+channel's 390, the second core's extracted netlist alone holding 224, and its string adds 432 units.
+Run side by side at tt, the monitor testbench took 497 s with the channel's blocks in place (commit
+627928d) and 103 s on commit 842c69c without them. Eight two-channel mismatch samples run at once,
+with a few more simulations beside them, took 740 to 819 s each for 328 us, about 2.4 s a simulated
+microsecond against 1.34 s for the samples above, so a whole-monitor run with the channel is about
+1.8 times slower when every core is busy. With the channel in every whole-monitor testbench, the 470
+minutes of CPU above would grow to about 850 and CI would run for over two hours. We therefore split
+the work:
+
+* The testbenches that ran before the channel was added (monitor, mismatch, cal, caldip, sag,
+  slowstart, deepdroop, lateref and the model testbench's transistor run) use
+  ``ew_monitor_without_pa``, the monitor without the channel's analog blocks, with the channel's pins
+  and the logic's PA_EN, PA_SEL and CMP2 low. On the whole monitor with PA_EN low (commit 627928d),
+  the monitor testbench at tt gave the same trip (1.5504 V), hysteresis (33.8 mV) and current
+  (4.5009 against 4.5004 uA) as on the monitor without the channel (commit af1ad3d).
+* The mismatch testbench no longer runs the two falls with the code forced to 01111 and 10000,
+  which only print the untrimmed offsets. Those falls are the offset record (``make offset-record``),
+  and a sample is 260 us in place of 375 us.
+* The channel's own testbenches in CI run the whole monitor: ``paselect`` (220 us, codes 0 and 7,
+  PA_SEL changes and assertion), ``pacal`` (274 us, the second search through a sag and its static
+  sweep), ``paenable`` (210 us, PA_EN off and on) and ``pavdd0`` (80 us, no clock).
+* The trip sweep through all eight codes (460 us at each corner) and the two-channel mismatch record
+  (30 samples of 328 us) run outside CI, by ``make pa-trips`` and ``make pa-mismatch``.
+
+The CI time of this split is in the README, from the CI run that it names.

@@ -23,10 +23,45 @@ only once the search is done and the supply is above the rising trip.
                                   └───────────────────────┘
 ```
 
-The six analog blocks are hand-written SPICE subcircuits on the kit's devices, one file each in
-`spice/`, and each is drawn. The calibration logic is `rtl/ew_cal.sv`. In simulation it runs in Icarus Verilog inside
+The analog blocks are hand-written SPICE subcircuits on the kit's devices, one file each in
+`spice/`. The main channel's six are drawn, and the power-amplifier channel's four are schematics. The calibration logic is `rtl/ew_cal.sv`. In simulation it runs in Icarus Verilog inside
 ngspice through d_cosim, and it reaches the analog blocks through sky130_fd_sc_hd buffers powered
 from VDD.
+
+## Power-amplifier channel
+
+A second channel watches the radio's power-amplifier supply, VPA, with a falling trip that PA_SEL
+sets in eight steps of 60 mV, from 1.13 V at code 0 to 1.55 V at code 7. It has its own string, a
+second drawn comparator core with its own 5-bit trim, and its own reset output. Its blocks are
+schematics with estimated wire loads, and are drawn later with the macro.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VPA | input | The power-amplifier supply, sensed only, 0 to 1.98 V, independent of VDD |
+| PA_EN | input, VDD domain | Enables the channel. While it is low the string draws nothing from VPA, the channel's core, stage 2 and local bias are off, and PA_RESET_N is low |
+| PA_SEL[2:0] | input, VDD domain | Threshold code, read through a synchroniser |
+| PA_RESET_N | output, VDD domain | Low while VPA is below the selected trip, while RESET_N or PA_EN is low, and until the channel has calibrated |
+
+| Block | What it does |
+|---|---|
+| ew_divider_pa | 432 equal res_high_po units from VPA to an NMOS foot switch on PA_EN, with a falling and a rising tap for each code (`spice/gen_divider_pa.py` types it out). A two-level mux of NMOS switches gated from VDD picks the tap, each gate off at once and on about 30 ns later, and VTAP2 is held at VSS while PA_EN is low |
+| ew_pa_bias | One unit copy from the shared VBP, switched by PA_EN, into local diodes that make VBN2, VBP2, VCN2 and VCP2, so PA_EN never switches a load onto the shared lines |
+| ew_core | The drawn core, a second instance with its own code E4..E0 and CAL2 |
+| ew_stage2_pa | ew_stage2 with its inner node tied to VDD while PA_EN is low |
+| ew_pa_gate | PA_RESET_N, asserted at once while CMP2, RESET_N, PA_EN or CAL2_DONE is low, released through a 1.5 us filter, and TAP_FALL2, the rising tap while PA_RESET_N is low |
+
+The logic runs the second search once the first has ended and while RESET_N and PA_EN are high,
+sixteen cycles after PA_EN rises (the local bias settles within 9.1 us), and again after every rise
+of PA_EN. A RESET_N fall during the search starts it again from the MSB. The decode register takes a
+PA_SEL code after two matching synchronised samples, and nothing holds PA_RESET_N during a change.
+
+The channel more than doubles the transistors of the whole monitor, and a whole-monitor run with it
+is about 1.8 times slower with every core busy (the Records, CI time). CI therefore runs the
+channel's own testbenches on the whole monitor, and the testbenches from before the channel on
+`ew_monitor_without_pa` (`bench/monitor_without_pa.spice`), the monitor with the channel's pins but
+without its analog blocks. The sweep through all eight codes and the two-channel mismatch record run
+outside CI (`make pa-trips`, `make pa-mismatch`), and every part that CI does not hold is listed in
+`signoff/pending`.
 
 ## Results
 
@@ -222,6 +257,10 @@ shape between them. `layout/render.py` made the pictures from the GDS.
 | `make divider-mismatch` | Runs the divider alone over the 30 mismatch samples at ss_cold, extracted and schematic, outside CI |
 | `make crossings` | Runs the shortest testbench of each block at the crossings of `bench/crossings.toml`, outside CI |
 | `make lateref` | Runs the late-reference record of `bench/lateref.toml`, outside CI |
+| `make offset-record` | Runs the comparator's offset at zero correction, at the reset code and after trim over the 30 mismatch samples at ss_cold, outside CI |
+| `make pa-trips` | Runs the power-amplifier channel's trips at all eight codes at the three corners, outside CI |
+| `make pa-mismatch` | Runs both channels over the 30 mismatch samples at ss_cold, one power-amplifier code a sample, outside CI |
+| `make pa-tap-mismatch` | Runs the power-amplifier divider's sixteen tap ratios over the 30 mismatch samples at ss_cold, outside CI |
 | `make flow` | Runs the stock OpenROAD flow on the logic (`flow/run_flow.sh`, also the `flow` testbench) |
 | `make model-records` | Runs the model's 1,000-sample calibration and its fall-rate sweep at ss_cold, outside CI |
 | `make tempdrift`, `make noise` | Run the temperature-drift and noise records of `bench/records.toml` at tt, outside CI |
@@ -244,9 +283,9 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a block, `ew_core.spice` joining the preamplifier and trim DAC, `ew_monitor.spice` at the top, and the two scripts that type out the divider and the DAC |
+| `spice/` | One subcircuit a block, `ew_core.spice` joining the preamplifier and trim DAC, `ew_monitor.spice` at the top, and the three scripts that type out the two dividers and the DAC |
 | `rtl/` | The calibration logic |
-| `bench/` | ngspice testbenches, and in `bench/cosim/` the d_cosim wrappers of the logic |
+| `bench/` | ngspice testbenches, the monitor without its power-amplifier channel for the long ones, the configurations of the records, and in `bench/cosim/` the d_cosim wrappers of the logic |
 | `eupnea/` | Python measurements that the testbenches call after each run |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | The configurations of the monitor and of each drawn block, the locked limits and the list of open items |
