@@ -284,6 +284,79 @@ simulations.
      - 36.1
      - 32.1
 
+Both channels over mismatch
+---------------------------
+
+``make pa-mismatch`` runs ``bench/mismatch_pa.sp`` on the whole monitor at ss_cold: both searches,
+one slow VPA fall at 2 mV/us at the code that the sample's number selects (samples 1 to 8 take codes
+0 to 7, sample 9 code 0 again), the main channel's 1 mV/us fall, and static sweeps of both codes. The
+first 8 of the 30 samples have been run, on commit af1ad3d (samples 5 to 8 measured with the helper
+of commit 17f6095, which leaves the figures as they were). The other 22 have not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Falling trip against nominal, mV
+     - Second code
+     - Static sweep's code
+     - Main falling trip, V
+   * - 1
+     - 0
+     - -1.08
+     - 16
+     - 16
+     - 1.5501
+   * - 2
+     - 1
+     - -3.00
+     - 17
+     - 18
+     - 1.5509
+   * - 3
+     - 2
+     - -0.25
+     - 19
+     - 19
+     - 1.5491
+   * - 4
+     - 3
+     - -3.13
+     - 12
+     - 13
+     - 1.5504
+   * - 5
+     - 4
+     - -2.95
+     - 20
+     - 20
+     - 1.5494
+   * - 6
+     - 5
+     - -1.81
+     - 16
+     - 16
+     - 1.5502
+   * - 7
+     - 6
+     - -2.38
+     - 17
+     - 18
+     - 1.5494
+   * - 8
+     - 7
+     - -4.06
+     - 17
+     - 18
+     - 1.5497
+
+Every row of the record is met on these samples. The second search ends one code below the static
+sweep's in four of the eight, within the 1 LSB that the row allows. Every trip lies low, by 0.25 to
+4.06 mV. The nominal part's trips on the same 2 mV/us fall read 0.6 to 2.2 mV low at ss_cold (the
+trip sweep above), so the comparator's delay on the fall accounts for part of it and each sample's
+residual offset after the search for the rest.
+
 Power-amplifier tap ratios over mismatch
 ----------------------------------------
 
