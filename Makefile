@@ -138,12 +138,8 @@ plots: deps
 offset-record: all deps
 	signoff sim bench/records.toml offset --corner ss_cold --samples 30 -j 4 --out build/records/offset
 
-# The power-amplifier channel's trips at the eight codes at every corner, and both channels over the
-# 30 mismatch samples at ss_cold, on the whole monitor, run outside CI
-.PHONY: pa-trips pa-mismatch
-pa-trips: all deps
-	signoff sim bench/pa_records.toml patrips --corner tt,ss_cold,ff_hot -j 3 --out build/records/pa_trips
-
+# Both channels over the 30 mismatch samples at ss_cold, on the whole monitor, run outside CI
+.PHONY: pa-mismatch
 pa-mismatch: all deps
 	signoff sim bench/pa_records.toml mismatch_pa --corner ss_cold --samples 30 -j 8 --out build/records/pa_mismatch
 

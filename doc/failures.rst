@@ -305,5 +305,5 @@ by side at tt, the monitor testbench took 497 s with the channel's blocks and 10
 channel took about 2.4 s a simulated microsecond against 1.34 s before. CI would have run for well over two hours. The
 long testbenches that the channel does not change now run ``ew_monitor_without_pa``
 (``bench/monitor_without_pa.spice``), the monitor without the channel's analog blocks, and the
-channel's own testbenches run the whole monitor. The eight-code trip sweep and the two-channel
-mismatch record run outside CI. These are listed in ``signoff/pending``.
+channel's own testbenches run the whole monitor. The two-channel mismatch record runs outside CI.
+These are listed in ``signoff/pending``.

@@ -199,8 +199,8 @@ first drawn. The draws differ between the two netlists, so the samples do not ma
 Power-amplifier trips at the eight codes
 ----------------------------------------
 
-``make pa-trips`` runs ``bench/patrips.sp`` on the whole monitor at the three corners, on commit
-af1ad3d. Both searches end by 101.5 us, then PA_SEL steps through the eight codes, 40 us each, with
+``bench/patrips.sp`` runs on the whole monitor at the three corners, in CI. Its run on commit
+af1ad3d, before it joined CI, is recorded here. Both searches end by 101.5 us, then PA_SEL steps through the eight codes, 40 us each, with
 VPA falling and rising at 2 mV/us through each code's trips, and PA_RESET_N gives the trip. Every
 code's falling trip lies within 2.21 mV of its nominal value, the hysteresis is 30.1 to 37.5 mV,
 RESET_N stays high throughout, and no PA_SEL change resets the channel. PA_RESET_N asserts 0.05 to
@@ -477,10 +477,9 @@ the work:
 * The mismatch testbench no longer runs the two falls with the code forced to 01111 and 10000,
   which only print the untrimmed offsets. Those falls are the offset record (``make offset-record``),
   and a sample is 260 us in place of 375 us.
-* The channel's own testbenches in CI run the whole monitor: ``paselect`` (220 us, codes 0 and 7,
+* The channel's own testbenches in CI run the whole monitor: ``patrips`` (460 us, the eight codes,
   PA_SEL changes and assertion), ``pacal`` (274 us, the second search through a sag and its static
   sweep), ``paenable`` (210 us, PA_EN off and on) and ``pavdd0`` (80 us, no clock).
-* The trip sweep through all eight codes (460 us at each corner) and the two-channel mismatch record
-  (30 samples of 328 us) run outside CI, by ``make pa-trips`` and ``make pa-mismatch``.
+* The two-channel mismatch record (30 samples of 328 us) runs outside CI, by ``make pa-mismatch``.
 
 The CI time of this split is in the README, from the CI run that it names.

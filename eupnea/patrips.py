@@ -1,6 +1,5 @@
-"""Figures of the power-amplifier trip testbenches: all eight codes (bench/patrips.sp) or codes 0 and 7 (bench/paselect.sp)."""
+"""Figures of the power-amplifier trip testbench (bench/patrips.sp)."""
 
-import dataclasses
 import sys
 
 import numpy as np
@@ -11,25 +10,15 @@ from .waves import MeasureError, post_main
 TRIP_OFFSET = 0.05
 
 
-@dataclasses.dataclass
-class Schedule:
-    """When each code's slow fall and slow rise run, and when the 0.1 V/us fall and the clock stop come."""
-
-    codes: tuple
-    starts: tuple
-    slow_fall: tuple
-    slow_rise: tuple
-    loop_end: float
-    droop_start: float
-    clock_stop_after: float
-
-
-# bench/patrips.sp and bench/paselect.sp, in seconds
-EIGHT_CODES = Schedule(codes=tuple(range(8)), starts=tuple(110e-6 + 40e-6 * code for code in range(8)),
-                       slow_fall=(3e-6, 19e-6), slow_rise=(22e-6, 38e-6), loop_end=430e-6, droop_start=435e-6,
-                       clock_stop_after=446e-6)
-END_CODES = Schedule(codes=(0, 7), starts=(107e-6, 153e-6), slow_fall=(3e-6, 19e-6), slow_rise=(22e-6, 38e-6),
-                     loop_end=194e-6, droop_start=196e-6, clock_stop_after=208e-6)
+# schedule of bench/patrips.sp, in seconds
+CODES = 8
+FIRST_CODE = 110e-6
+CODE_PERIOD = 40e-6
+SLOW_FALL = (3e-6, 19e-6)
+SLOW_RISE = (22e-6, 38e-6)
+LOOP_END = 430e-6
+DROOP_START = 435e-6
+CLOCK_STOP_AFTER = 446e-6
 
 
 def nominal_trip(code):
@@ -41,7 +30,7 @@ SIGNALS = ("v(vdd)", "v(vpa)", "v(reset_n)", "v(pa_reset_n)", "v(clk)", "v(xdut.
            "v(xdut.cal2)", "v(xdut.sel7)")
 
 
-def measure(waves, schedule=EIGHT_CODES):
+def measure(waves):
     t, vdd, vpa = waves["time"], waves["v(vdd)"], waves["v(vpa)"]
     pa_reset_n = waves["v(pa_reset_n)"]
     figures = {}
@@ -50,8 +39,7 @@ def measure(waves, schedule=EIGHT_CODES):
     t_hold = ratio_crossing(t, vdd, np.ones_like(vdd), 1.1, rising=True, what="the supply")
     t_done = ratio_crossing(t, waves["v(xdut.cal_done)"], vdd, 0.5, rising=True, start=t_hold, what="CAL_DONE")
     t_done2 = ratio_crossing(t, waves["v(xdut.cal2_done)"], vdd, 0.5, rising=True, start=t_done, what="CAL2_DONE")
-    first = schedule.starts[0] + schedule.slow_fall[0]
-    if t_done2 >= first:
+    if t_done2 >= FIRST_CODE + SLOW_FALL[0]:
         raise MeasureError(f"CAL2_DONE rises at {t_done2 * 1e6:.1f} us, after the first code's fall has begun")
     figures["t_cal2_done_us"] = t_done2 * 1e6
     figures["hold_ratio"] = window_max(t, pa_reset_n / np.maximum(vdd, 1e-3), t_hold, t_done2)
@@ -68,9 +56,10 @@ def measure(waves, schedule=EIGHT_CODES):
     rises = [when for when, rising in edges if rising]
 
     errors, hysteresis, expected_falls = [], [], []
-    for code, start in zip(schedule.codes, schedule.starts):
-        fall = [when for when in falls if start + schedule.slow_fall[0] <= when <= start + schedule.slow_fall[1]]
-        rise = [when for when in rises if start + schedule.slow_rise[0] <= when <= start + schedule.slow_rise[1]]
+    for code in range(CODES):
+        start = FIRST_CODE + code * CODE_PERIOD
+        fall = [when for when in falls if start + SLOW_FALL[0] <= when <= start + SLOW_FALL[1]]
+        rise = [when for when in rises if start + SLOW_RISE[0] <= when <= start + SLOW_RISE[1]]
         if not fall:
             problems.append(f"PA_RESET_N does not fall during the slow fall at code {code}")
             continue
@@ -84,29 +73,27 @@ def measure(waves, schedule=EIGHT_CODES):
         figures[f"vtrip_rise{code}"] = value_at(t, vpa, rise[0])
         figures[f"hysteresis{code}"] = figures[f"vtrip_rise{code}"] - trip
         hysteresis.append(figures[f"hysteresis{code}"])
-    if len(errors) == len(schedule.codes):
+    if len(errors) == CODES:
         figures["trip_error_mv"] = max(abs(error) for error in errors) * 1e3
-    if len(hysteresis) == len(schedule.codes):
+    if len(hysteresis) == CODES:
         figures["hysteresis_min"] = min(hysteresis)
         figures["hysteresis_max"] = max(hysteresis)
 
     # a PA_SEL change with VPA above both trips must not assert
-    figures["false_resets"] = sum(1 for when in falls
-                                  if schedule.starts[0] <= when < schedule.loop_end and when not in expected_falls)
+    figures["false_resets"] = sum(1 for when in falls if FIRST_CODE <= when < LOOP_END and when not in expected_falls)
 
     # assertion on a 0.1 V/us fall, from VPA 50 mV below this part's own trip at code 7
     if "vtrip_fall7" in figures:
-        droop = [when for when in falls if schedule.droop_start <= when <= schedule.droop_start + 5e-6]
+        droop = [when for when in falls if DROOP_START <= when <= DROOP_START + 5e-6]
         if not droop:
             problems.append("PA_RESET_N does not fall on the 0.1 V/us fall")
         else:
             below = ratio_crossing(t, vpa, np.ones_like(vpa), figures["vtrip_fall7"] - TRIP_OFFSET, rising=False,
-                                   start=schedule.droop_start, what="the falling VPA")
+                                   start=DROOP_START, what="the falling VPA")
             figures["reset_delay"] = (droop[0] - below) * 1e6
 
     # PA_SEL into a trip above VPA: the decode register takes code 7, the clock stops, reset must follow
-    t_sel = ratio_crossing(t, waves["v(xdut.sel7)"], vdd, 0.5, rising=True, start=schedule.clock_stop_after,
-                           what="SEL7")
+    t_sel = ratio_crossing(t, waves["v(xdut.sel7)"], vdd, 0.5, rising=True, start=CLOCK_STOP_AFTER, what="SEL7")
     sel_falls = [when for when in falls if when > t_sel]
     if not sel_falls:
         problems.append("PA_RESET_N does not fall after PA_SEL changes into a trip above VPA")
@@ -118,10 +105,7 @@ def measure(waves, schedule=EIGHT_CODES):
 
 
 def main(argv=None):
-    args = list(sys.argv[1:] if argv is None else argv)
-    if args[:1] == ["--end-codes"]:
-        return post_main("paselect", __doc__, SIGNALS, lambda waves: measure(waves, END_CODES), args[1:])
-    return post_main("patrips", __doc__, SIGNALS, measure, args)
+    return post_main("patrips", __doc__, SIGNALS, measure, argv)
 
 
 if __name__ == "__main__":

@@ -59,9 +59,8 @@ The channel more than doubles the transistors of the whole monitor, and a whole-
 is about 1.8 times slower with every core busy (the Records, CI time). CI therefore runs the
 channel's own testbenches on the whole monitor, and the testbenches from before the channel on
 `ew_monitor_without_pa` (`bench/monitor_without_pa.spice`), the monitor with the channel's pins but
-without its analog blocks. The sweep through all eight codes and the two-channel mismatch record run
-outside CI (`make pa-trips`, `make pa-mismatch`), and every part that CI does not hold is listed in
-`signoff/pending`.
+without its analog blocks. The two-channel mismatch record runs outside CI (`make pa-mismatch`), and
+every part that CI does not hold is listed in `signoff/pending`.
 
 ## Results
 
@@ -258,7 +257,6 @@ shape between them. `layout/render.py` made the pictures from the GDS.
 | `make crossings` | Runs the shortest testbench of each block at the crossings of `bench/crossings.toml`, outside CI |
 | `make lateref` | Runs the late-reference record of `bench/lateref.toml`, outside CI |
 | `make offset-record` | Runs the comparator's offset at zero correction, at the reset code and after trim over the 30 mismatch samples at ss_cold, outside CI |
-| `make pa-trips` | Runs the power-amplifier channel's trips at all eight codes at the three corners, outside CI |
 | `make pa-mismatch` | Runs both channels over the 30 mismatch samples at ss_cold, one power-amplifier code a sample, outside CI |
 | `make pa-tap-mismatch` | Runs the power-amplifier divider's sixteen tap ratios over the 30 mismatch samples at ss_cold, outside CI |
 | `make flow` | Runs the stock OpenROAD flow on the logic (`flow/run_flow.sh`, also the `flow` testbench) |
