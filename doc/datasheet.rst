@@ -399,8 +399,10 @@ Verilog-A model
 
 ``model/ew_monitor.va`` models the analog part of the monitor for system simulation, compiled by
 OpenVAF. It is continuous in time and has no events, so it runs in any simulator that loads OSDI,
-and the real ew_cal runs around it in d_cosim exactly as around the transistors. Its pins are VDD,
-VSS, VREF, RESET_N, POR_N and CMP, with D0 to D4, CAL, CAL_DONE and WAIT as inputs from the logic.
+and the real ew_cal runs around it in d_cosim. The logic's lines reach the model straight from the
+bridges, without the kit buffers that the transistor testbenches put between them. Its pins are
+VDD, VSS, VREF, RESET_N, POR_N and CMP, with D0 to D4, CAL, CAL_DONE and WAIT as inputs from the
+logic, and the power-amplifier channel's pins, which this section does not describe yet.
 
 .. list-table::
    :header-rows: 1
