@@ -465,8 +465,8 @@ Run side by side at tt, the monitor testbench took 497 s with the channel's bloc
 with a few more simulations beside them, took 740 to 819 s each for 328 us, about 2.4 s a simulated
 microsecond against 1.34 s for the samples above, so a whole-monitor run with the channel is about
 1.8 times slower when every core is busy. With the channel in every whole-monitor testbench, the 470
-minutes of CPU above would grow to about 850 and CI would run for over two hours. We therefore split
-the work:
+minutes of CPU above would grow to about 850, and CI on the machine of those runs would take over two
+hours. We therefore split the work:
 
 * The testbenches that ran before the channel was added (monitor, mismatch, cal, caldip, sag,
   slowstart, deepdroop, lateref and the model testbench's transistor run) use
@@ -482,4 +482,58 @@ the work:
   sweep), ``paenable`` (210 us, PA_EN off and on) and ``pavdd0`` (80 us, no clock).
 * The two-channel mismatch record (30 samples of 328 us) runs outside CI, by ``make pa-mismatch``.
 
-The CI time of this split is in the README, from the CI run that it names.
+In the CI run of commit 64bde84 (``.ci/run`` on a clean clone, 8 cores, nothing else running),
+``make test`` took 2605 s. That machine ran a mismatch sample in 172 s on average, against 501 s in
+the run of d594e49, so it was about twice as fast as the machine of the earlier runs. The table gives
+the CPU time of each testbench's runs, taken from the times of the files in its run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 15 15 15
+
+   * - Testbench
+     - Runs
+     - Mean, s
+     - Longest, s
+     - Sum, s
+   * - mismatch
+     - 30
+     - 172
+     - 236
+     - 5172
+   * - patrips
+     - 3
+     - 991
+     - 1091
+     - 2973
+   * - pacal
+     - 3
+     - 575
+     - 639
+     - 1725
+   * - paenable
+     - 3
+     - 419
+     - 443
+     - 1258
+   * - deepdroop
+     - 3
+     - 402
+     - 435
+     - 1206
+   * - sag
+     - 3
+     - 311
+     - 321
+     - 932
+   * - monitor
+     - 3
+     - 208
+     - 213
+     - 624
+
+The other testbenches took 2792 s together, 16682 s (278 minutes) in all. The rows took 2108 s, the
+five faults 306 s and the five block configurations about 3 minutes after them. On these times,
+moving the long testbenches, the mismatch testbench among them, onto the whole monitor would add
+about 130 minutes of CPU, and the two-channel mismatch record in place of the mismatch testbench
+about 40 more.

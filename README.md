@@ -64,69 +64,111 @@ every part that CI does not hold is listed in `signoff/pending`.
 
 ## Results
 
-The table below is from the CI run of commit d594e49 (`.ci/run` on a clean clone with an empty
+The table below is from the CI run of commit 64bde84 (`.ci/run` on a clean clone with an empty
 HOME and the shared lock beside it, 8 cores, with no other simulation running). `signoff run`
-ended SIGNOFF PASS on all six configurations. In `signoff/eupnea.toml` all 59 rows and both stretch
-rows were met, and the four planted faults were caught at every corner: the divider's crossed gates
+ended SIGNOFF PASS on all six configurations. In `signoff/eupnea.toml` all 93 rows and both stretch
+rows were met, and the five planted faults were caught at every corner: the divider's crossed gates
 by `divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `model_trip_fall`
 (1.5221 V at ss_cold), the model's bit 3 weighted 4 in place of 8 by `model_offset` (4.06 LSB at
-ff_hot), and the search that keeps a bit when CMP is low by `logic_bench` (12 failed checks). The
-rows are copied from `spec/table.md` of that run, without its Least and Greatest columns. The CI
-run of commit 49ed329, which only reorders the rows of `signoff/eupnea.toml` and adds the CI time
-to `signoff/pending`, gave the same figures in every row and configuration, SIGNOFF PASS on all six
-and every fault caught, and `make test` took 4580 s.
+ff_hot), the search that keeps a bit when CMP is low by `logic_bench` (20 failed checks), and the
+power-amplifier divider's PMOS head switch by `pa_vdd_zero` (11.4 mA from VPA at ff_hot). The rows
+are copied from `spec/table.md` of that run, without its Least and Greatest columns. The later
+commits change only the documents and `signoff/pending`.
 
-`make test` took 4859 s in that run, far over the specification's aim of 30 minutes, and the item
-stands in `signoff/pending`. The same checks took 1362 s in the CI run of 33e8377 on an earlier
-machine. Here, a mismatch sample of the monitor took 5.4 minutes of CPU with four simulations
-running and 8.4 minutes with all eight cores busy, and the sample of commit fa1c428, before the
-repairs below, took 5.0 minutes beside it, so the machine and not the circuit sets most of the
-difference. The 30 samples are about half of the CPU time. Since signoff starts the testbenches in
-the order of the rows that use them, the rows of the longest testbenches now lead the project's own
-rows.
+`make test` took 2605 s in that run, over the specification's aim of 30 minutes, and the item stands
+in `signoff/pending`. The testbenches took 278 minutes of CPU, of which the 30 mismatch samples took
+86 and the power-amplifier channel's own whole-monitor testbenches 101 (the Records, CI time). Since
+signoff starts the testbenches in the order of the rows that use them, the rows of the longest
+testbenches lead the project's own rows.
 
-Every analog block is drawn, and every testbench simulated the netlists that Magic extracted from
-the layouts, which is what the Netlist column says. The model rows compare the Verilog-A model with
-the whole monitor, the logic rows run the RTL in Icarus, and the flow rows time the routed logic.
+The main channel's analog blocks are drawn, and every testbench simulated the netlists that Magic
+extracted from their layouts. The power-amplifier channel's blocks other than its core are
+schematics. The Netlist column says which testbenches run the whole monitor and which run it without
+the power-amplifier channel. The model rows compare the Verilog-A model with the monitor, the logic
+rows run the RTL in Icarus, and the flow rows time the routed logic and run the reset test on it.
 The Status column is signoff's own. It says "on the schematic" for every testbench that also holds
-kit standard cells (the logic's buffers, or a testbench's load), because those are simulated from
-the kit's SPICE netlists.
+kit standard cells (the logic's buffers, or a testbench's load) or a block that is not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5507 | V | ff_hot | every block extracted | met on the schematic |
-| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5514 | V | ss_cold sample 11 | every block extracted | met on the schematic |
-| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034844 | V | ss_cold | every block extracted | met on the schematic |
-| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.0047394 |  | tt | every block extracted | met on the schematic |
-| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | 0.041056 | us | ss_cold | every block extracted | met on the schematic |
-| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | every block extracted | met on the schematic |
-| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Quiescent supply current after calibration | at most 20 | 4.5003 | uA | tt | every block extracted | met on the schematic |
-| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5507 | V | ff_hot | every block extracted | met on the schematic (stretch) |
-| Quiescent supply current, stretch | at most 8 | 4.5003 | uA | tt | every block extracted | met on the schematic (stretch) |
-| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5504 | V | tt | every block extracted | met on the schematic |
-| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | every block extracted | met on the schematic |
+| Falling trip after calibration | at least 1.53, at most 1.57 | 1.5507 | V | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Falling trip after calibration, every mismatch sample, slow corner at 0 C | at least 1.525, at most 1.575 | 1.5514 | V | ss_cold sample 11 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Rising trip less falling trip | at least 0.02, at most 0.04 | 0.034828 | V | ss_cold | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Worst reset level over supply, from 1.1 V to the rising trip on a 10 us ramp from 0 V and until calibration finishes | at most 0.1 | 0.0046013 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Reset asserted after the supply crosses 50 mV below the falling trip, falling at 0.1 V/us from 1.8 V | at most 2 | 0.04106 | us | ss_cold | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Clock cycles from the logic leaving reset to calibration done, on the 10 us ramp | at most 40 | 33 | cycles | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Calibrated code against the code from a static sweep of the same circuit | at most 1 | 0 | LSB | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Quiescent supply current after calibration | at most 20 | 4.5004 | uA | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Falling trip after calibration, stretch | at least 1.54, at most 1.56 | 1.5507 | V | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic (stretch) |
+| Quiescent supply current, stretch | at most 8 | 4.5004 | uA | tt | main channel extracted, without the power-amplifier channel | met on the schematic (stretch) |
+| Whole monitor at the typical corner: falling trip after calibration | at least 1.53, at most 1.57 | 1.5504 | V | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Reset edges over the monitor sequence: release after calibration, assert on the slow fall, release on the slow rise, assert on the droop | at least 4, at most 4 | 4 | edges | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
 | Supply at which the bias current is within 10% of its settled value, on ramps from 0 V | at most 1.45 | 1.323 | V | ss_cold ramp_us=10 | ew_bias extracted | met |
 | Peak loop gain of the self-biased current loop over frequency | at most -3 | -9.0645 | dB | ff_hot | ew_bias parts extracted | met |
-| Model falling trip against the transistors at the same corner | at most 5 | 0.14497 | mV | ff_hot | model, and every block extracted | met on the schematic |
+| Model falling trip against the transistors at the same corner | at most 5 | 0.15023 | mV | ff_hot | model, and main channel extracted, without the power-amplifier channel | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | RTL and model | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
-| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 1.0108 | ns | tt | routed logic | met |
-| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1961 | ns | tt | routed logic | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 1.0466 | ns | tt | routed logic | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1982 | ns | tt | routed logic | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | routed logic | met |
-| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.021518 | mV | ff_hot | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.003974 |  | tt | every block extracted | met on the schematic |
+| Falling trip of the power-amplifier channel after calibration at every code, against 1.55 - 0.06 (7 - k) V, VPA falling at 2 mV/us | at most 20 | 2.2088 | mV | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Smallest rising trip less falling trip of the power-amplifier channel over the eight codes, VPA at 2 mV/us | at least 0.02 | 0.030101 | V | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Largest rising trip less falling trip of the power-amplifier channel over the eight codes, VPA at 2 mV/us | at most 0.04 | 0.037532 | V | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| PA_RESET_N asserted after VPA crosses 50 mV below the code-7 trip, falling at 0.1 V/us | at most 2 | 0.93869 | us | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Worst PA_RESET_N level from 1.1 V until the second search ends, channel enabled from power-up | at most 0.1 | 3.1006e-06 |  | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| PA_RESET_N falls outside the slow falls, PA_SEL changed seven times with VPA above both trips (F4) | at most 0 | 0 | edges | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| PA_RESET_N asserted after the decode register takes a code whose trip lies above VPA (F4) | at most 2 | 0.43996 | us | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Clock edges between the decode register taking a trip above VPA and PA_RESET_N falling, with the clock stopped after the register's edge (F4) | at most 0 | 0 | edges | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| RESET_N falls after its first release, through the second search and every VPA fall and PA_SEL change | at most 0 | 0 | edges | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.44983 | us | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0047329 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.943 | mV | ss_cold | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 2.4462 | us | ss_cold | ew_bias extracted, ew_pa_bias as schematic | met on the schematic |
+| Code of the second search after a supply sag to 1.45 V cut the first try, against a static sweep of the second core (F3) | at most 1 | 0 | LSB | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Second searches begun before the sag to 1.45 V, so the sag falls during one and the code comes from a search started again (F3) | at least 1 | 1 |  | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Worst PA_RESET_N level from 1.1 V until the second search ends, through the sag (F3) | at most 0.1 | 3.1005e-06 |  | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Second code at least one step from either end of the range | at least 1 | 15 | LSB | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| CMP2 changes exactly once over the static sweep of the second code (E1) | at least 1, at most 1 | 1 |  | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| CMP2 high at code 0 of the second static sweep, so a rising code drives CMP2 low (E1) | at least 1 | 1 |  | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| CMP2 low at code 31 of the second static sweep (E1) | at most 0 | 0 |  | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| RESET_N falls after its release, through three rises and two falls of PA_EN and two second searches (F2) | at most 0 | 0 | edges | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| POR_N falls after the first calibration, through every PA_EN edge (F2) | at most 0 | 0 | edges | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Worst PA_RESET_N level while PA_EN is low and until the second search ends, also with PA_EN low for 5 us during a search | at most 0.1 | 8.2458e-06 |  | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| PA_RESET_N asserted after PA_EN falls, with no clock needed | at most 100 | 4.789 | ns | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Supply current added by the power-amplifier channel with PA_EN high, after its search | at most 3 | 2.4431 | uA | tt | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Supply current with PA_EN low after the channel has run, against before it first ran | at least -20, at most 20 | -2.5162 | nA | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Current drawn from VPA with PA_EN high, VPA at the corner's level (1.98 V at ff_hot) | at most 1 | 0.7554 | uA | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Current drawn from VPA with PA_EN low | at most 10 | 3.766 | nA | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Static falling trip that each of the eight falling taps places, against 1.55 - 0.06 (7 - k) V, VPA at each trip | at most 2 | 1.032 | mV | ff_hot | ew_divider_pa as schematic | met on the schematic |
+| Current of the power-amplifier divider from VPA at 1.98 V with PA_EN high | at most 1 | 0.7552 | uA | ff_hot | ew_divider_pa as schematic | met on the schematic |
+| Local unit current of ew_pa_bias against the shared one, PA_EN high | at least 0.9, at most 1.1 | 1.0313 |  | ff_hot | ew_bias and ew_core extracted, ew_pa_bias and ew_stage2_pa as schematics | met on the schematic |
+| Local bias lines within 1% of a unit current of their level after PA_EN rises, before the second search starts 16 cycles of the 1 MHz clock later | at most 16 | 9.072 | us | ss_cold | ew_bias and ew_core extracted, ew_pa_bias and ew_stage2_pa as schematics | met on the schematic |
+| Current drawn from VPA at 1.98 V with VDD held at 0 V (F1) | at most 10 | 1.0909 | nA | ss_cold | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| VDD floating, tied to VSS through 1 Mohm, with VPA at 1.98 V (F1) | at most 10 | 0.0034075 | mV | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| VPA floating, tied to VSS through 1 Mohm, with the monitor powered and PA_EN high | at most 10 | 0.0092339 | mV | ff_hot | main channel and both cores extracted, the power-amplifier blocks as schematics | met on the schematic |
+| Supply at which the bias current is within 10% of its settled value, on ramps from 0 V, with PA_EN high (F2) | at most 1.45 | 1.3315 | V | ss_cold ramp_us=10 | ew_bias extracted, ew_pa_bias as schematic | met on the schematic |
+| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops, with PA_EN high (F2) | at most 10 | 2.7467 | us | ss_cold pa_en=1 | ew_bias extracted, ew_pa_bias as schematic | met on the schematic |
+| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.016165 |  | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 0.0043105 |  | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| POR_N rises once on the slow power-up of the sag testbench, from 0.65 V until the supply leaves its top (G1) | at least 1, at most 1 | 1 | edges | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.015942 |  | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| First release after a calibration between the trips, against the rising trip of the same run (R1) | at least -2 | -0.036965 | mV | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Worst reset level from 1.1 V until the first release, supply held between the trips (R1) | at most 0.1 | 0.0039691 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
 | Falling tap over the supply, 54 of 93 units (R2) | at least 0.58006, at most 0.58123 | 0.58064 |  | ss_cold | ew_divider extracted | met on the schematic |
 | Rising tap over the supply, 53 of 93 units (R2) | at least 0.56932, at most 0.57046 | 0.56989 |  | ff_hot | ew_divider extracted | met on the schematic |
-| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 6 | every block extracted | met on the schematic |
-| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.55 | V | ss_cold, mean of 30 samples | every block extracted | met on the schematic |
-| Calibrated code at least one step from either end of the range (R5) | at least 1 | 8 | LSB | ss_cold sample 12 | every block extracted | met on the schematic |
-| CMP changes exactly once over the static sweep of every mismatch sample, so the trim bits weigh in order (E1) | at least 1, at most 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
-| CMP high at code 0 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at least 1 | 1 |  | ss_cold sample 1 | every block extracted | met on the schematic |
-| CMP low at code 31 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at most 0 | 0 |  | ss_cold sample 1 | every block extracted | met on the schematic |
-| CMP changes exactly once over the static sweep, so the trim bits weigh in order (R4, E1) | at least 1, at most 1 | 1 |  | tt | every block extracted | met on the schematic |
-| CMP high at code 0 of the static sweep, so a rising code drives CMP low (R4, E1) | at least 1 | 1 |  | tt | every block extracted | met on the schematic |
-| CMP low at code 31 of the static sweep, so a rising code drives CMP low (R4, E1) | at most 0 | 0 |  | tt | every block extracted | met on the schematic |
+| Calibrated code against a static sweep of the same sample (R3) | at most 1 | 1 | LSB | ss_cold sample 6 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Mean falling trip after calibration over the mismatch samples, within 1 mV of 1.55 V | at least 1.549, at most 1.551 | 1.55 | V | ss_cold, mean of 30 samples | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Calibrated code at least one step from either end of the range (R5) | at least 1 | 8 | LSB | ss_cold sample 12 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP changes exactly once over the static sweep of every mismatch sample, so the trim bits weigh in order (E1) | at least 1, at most 1 | 1 |  | ss_cold sample 1 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP high at code 0 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at least 1 | 1 |  | ss_cold sample 1 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP low at code 31 of the static sweep of every mismatch sample, so the trim runs the right way (E1) | at most 0 | 0 |  | ss_cold sample 1 | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP changes exactly once over the static sweep, so the trim bits weigh in order (R4, E1) | at least 1, at most 1 | 1 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP high at code 0 of the static sweep, so a rising code drives CMP low (R4, E1) | at least 1 | 1 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
+| CMP low at code 31 of the static sweep, so a rising code drives CMP low (R4, E1) | at most 0 | 0 |  | tt | main channel extracted, without the power-amplifier channel | met on the schematic |
 | Comparator decision from a code change with a one-step residual, ahead of the 3 us sampling edge (R3) | at most 2.5 | 1.2593 | us | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Half the trim range at the input, above 4 sigma of the input offset plus its systematic part (R5) | at least 9 | 13.078 | mV | ss_cold | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Comparator decision from a code change with a one-step residual at 1.3 V, below the lowest falling POR_N threshold, so the logic never runs with a comparator that cannot decide (S1) | at most 2.5 | 1.3655 | us | ss_cold vdd=1.3 | ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
@@ -134,22 +176,11 @@ the kit's SPICE netlists.
 | Supply at which POR_N asserts on a slow fall | at least 1.2, at most 1.45 | 1.3721 | V | ss_cold | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
 | POR_N rises once over the hold testbench's slow ramp up, with no chatter at release (G1) | at least 1, at most 1 | 1 | edges | tt | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
 | POR_N falls between its first rise and the top of the hold testbench's slow ramp (G1) | at most 0 | 0 | edges | tt | ew_bias, ew_divider, ew_hold extracted | met on the schematic |
-| Code after a supply dip to 1.1 V during the search, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V until the last calibration ends, with a dip during the search | at most 0.1 | 0.015961 |  | ff_hot | every block extracted | met on the schematic |
-| Code of the first calibration of a slow power-up, no reference below 1.2 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Code after recovering from a sag to 1.1 V, against a static sweep | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| Worst reset level below 1.5 V from 1.1 V up, slow power-up and a sag, no reference below 1.2 V | at most 0.1 | 0.016189 |  | ff_hot | every block extracted | met on the schematic |
-| POR_N held low while the supply lies between 1.0 and 1.2 V | at most 0.1 | 0.0043083 |  | ff_hot | every block extracted | met on the schematic |
-| POR_N rises once on the slow power-up of the sag testbench, from 0.65 V until the supply leaves its top (G1) | at least 1, at most 1 | 1 | edges | tt | every block extracted | met on the schematic |
-| Unit current back within 10% of its value within 10 us of the supply passing 1.45 V on its way back, worst of ten droops to 0.2-1.0 V (P2) | at most 10 | 4.7033 | us | ss_cold | ew_bias extracted | met |
-| RESET_N low within 1 us of the supply falling through 1.55 V, on a droop to 0.5 V after calibration (P1) | at most 1 | 0.44981 | us | tt | every block extracted | met on the schematic |
-| Worst reset level from 1.1 V down until the new calibration ends, droop to 0.5 V (P1) | at most 0.1 | 0.0047347 |  | tt | every block extracted | met on the schematic |
-| Code of the new calibration after a droop to 0.5 V against the first calibration's (P1) | at most 1 | 0 | LSB | tt | every block extracted | met on the schematic |
-| First release after the droop to 0.5 V, against the rising trip (P1) | at least -2 | 39.945 | mV | ss_cold | every block extracted | met on the schematic |
-| Supply at which RESET_N falls on the 0.1 V/us droop from 1.8 V, not above the falling trip's upper limit, so that no reset falls early (E2). The droop stops at 1.40 V, so the lower limit can't bind, and reset_delay holds the late side | at least 1.3, at most 1.57 | 1.5177 | V | ff_hot | every block extracted | met on the schematic |
+| Supply at which RESET_N falls on the 0.1 V/us droop from 1.8 V, not above the falling trip's upper limit, so that no reset falls early (E2). The droop stops at 1.40 V, so the lower limit can't bind, and reset_delay holds the late side | at least 1.3, at most 1.57 | 1.5177 | V | ff_hot | main channel extracted, without the power-amplifier channel | met on the schematic |
+| Unknown outputs after reset in Icarus, the reset test run on the routed netlist of the flow with the kit's cell models (E8) | at most 0 | 0 |  | tt | routed logic | met |
 | Falling trip of the Verilog-A model after its calibration, held to the falling trip's limits (C1) | at least 1.53, at most 1.57 | 1.5509 | V | ff_hot | model | met on the schematic |
 | Rising trip less falling trip of the Verilog-A model, held to the hysteresis limits (C1) | at least 0.02, at most 0.04 | 0.032392 | V | ss_cold | model | met on the schematic |
-| Calibrated code of the Verilog-A model against the transistors' code at the same corner (E4) | at most 1 | 0 | LSB | tt | model, and every block extracted | met on the schematic |
+| Calibrated code of the Verilog-A model against the transistors' code at the same corner (E4) | at most 1 | 0 | LSB | tt | model, and main channel extracted, without the power-amplifier channel | met on the schematic |
 | Static offset of the Verilog-A model with CAL low against the core's through the tap at codes 0, 8, 24 and 31, in the core's code steps at the input (G3) | at most 1 | 0.084753 | LSB | ff_hot | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Calibrated code of the Verilog-A model with os0 shifted to put the core's balance between codes 4 and 5, against the code that the core's static offsets give for that shift (G3) | at most 1 | 0 | LSB | tt | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
 | Calibrated code of the Verilog-A model with os0 shifted to put the core's balance between codes 27 and 28, against the code that the core's static offsets give for that shift (G3) | at most 1 | 0 | LSB | tt | model, and ew_bias, ew_core, ew_stage2 extracted | met on the schematic |
@@ -163,14 +194,18 @@ transistors, made for the review of the macro's plan, drew 5.03 uA against 4.50 
 The redrawn hold block is quieter and a little slower. POR_N now rises once on every slow ramp
 (it chattered up to 22 times before), the hold testbench holds that at every corner, and the sag
 testbench sees one POR_N rise on its power-up. The bias starts up by 1.323 V on the 10 us ramp at
-ss_cold (limit 1.45 V), and restarts within 4.70 us of the supply passing 1.45 V after a droop
-(limit 10 us), both slowed by the drawn bias lines (see the failure notes).
+ss_cold (limit 1.45 V), slowed by the drawn bias lines (see the failure notes). It restarts within
+2.45 us of the supply passing 1.45 V after a droop (limit 10 us). That figure was 4.70 us in the CI
+run of d594e49, before the droop testbench also held ew_pa_bias, whose copy gate sits on VBP, with
+PA_EN low.
 
-The 30 mismatch samples of that run trimmed to codes 8 to 22. Their input-referred offset is read
-from a slow fall at three codes: 01111, the code below the middle of the range, 10000, the code
-that the logic resets to, and the calibrated code. The redrawn cells list their devices in another
-order, so the seeds draw other values than in the run of 33e8377 and the samples of the two runs do
-not match one to one.
+The 30 mismatch samples of the CI run of d594e49 trimmed to codes 8 to 22. Their input-referred
+offset was read from a slow fall at three codes: 01111, the code below the middle of the range,
+10000, the code that the logic resets to, and the calibrated code. Those falls now run outside CI
+(`make offset-record`), which has not been run since. The redrawn cells list their devices in
+another order, so the seeds draw other values than in the run of 33e8377 and the samples of the two
+runs do not match one to one. The CI run of 64bde84 trimmed the 30 samples to a falling trip of
+1.5491 to 1.5514 V.
 
 | Over 30 samples at ss_cold | Every block extracted (d594e49) | Every block extracted (33e8377) |
 |---|---|---|
