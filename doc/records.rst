@@ -289,73 +289,65 @@ Both channels over mismatch
 
 ``make pa-mismatch`` runs ``bench/mismatch_pa.sp`` on the whole monitor at ss_cold: both searches,
 one slow VPA fall at 2 mV/us at the code that the sample's number selects (samples 1 to 8 take codes
-0 to 7, sample 9 code 0 again), the main channel's 1 mV/us fall, and static sweeps of both codes. The
-first 8 of the 30 samples have been run, on commit af1ad3d (samples 5 to 8 measured with the helper
-of commit 17f6095, which leaves the figures as they were). The other 22 have not.
+0 to 7, sample 9 code 0 again), the main channel's 1 mV/us fall, and static sweeps of both codes. All
+30 samples ran on commit b4f6f81, eight at a time, in 2908 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - Code
+   * - Code
+     - Samples
      - Falling trip against nominal, mV
      - Second code
-     - Static sweep's code
-     - Main falling trip, V
-   * - 1
-     - 0
-     - -1.08
-     - 16
-     - 16
-     - 1.5501
-   * - 2
+     - Largest code error, LSB
+   * - 0
+     - 4
+     - -1.99 to -1.08
+     - 9 to 18
      - 1
-     - -3.00
-     - 17
-     - 18
-     - 1.5509
+   * - 1
+     - 4
+     - -3.61 to -2.00
+     - 12 to 19
+     - 1
+   * - 2
+     - 4
+     - -1.55 to -0.25
+     - 15 to 19
+     - 1
    * - 3
-     - 2
-     - -0.25
-     - 19
-     - 19
-     - 1.5491
+     - 4
+     - -3.13 to -2.27
+     - 12 to 16
+     - 1
    * - 4
-     - 3
-     - -3.13
-     - 12
-     - 13
-     - 1.5504
+     - 4
+     - -6.19 to -2.15
+     - 12 to 20
+     - 1
    * - 5
      - 4
-     - -2.95
-     - 20
-     - 20
-     - 1.5494
+     - -6.47 to -1.28
+     - 9 to 16
+     - 0
    * - 6
-     - 5
-     - -1.81
-     - 16
-     - 16
-     - 1.5502
+     - 3
+     - -2.38 to 0.92
+     - 16 to 17
+     - 1
    * - 7
-     - 6
-     - -2.38
-     - 17
-     - 18
-     - 1.5494
-   * - 8
-     - 7
-     - -4.06
-     - 17
-     - 18
-     - 1.5497
+     - 3
+     - -4.06 to -3.26
+     - 14 to 19
+     - 1
 
-Every row of the record is met on these samples. The second search ends one code below the static
-sweep's in four of the eight, within the 1 LSB that the row allows. Every trip lies low, by 0.25 to
-4.06 mV. The nominal part's trips on the same 2 mV/us fall read 0.6 to 2.2 mV low at ss_cold (the
-trip sweep above), so the comparator's delay on the fall accounts for part of it and each sample's
-residual offset after the search for the rest.
+Every row of the record is met. The trips lie from 6.47 mV below to 0.92 mV above their nominal
+values, and the second codes span 9 to 20, at least 9 steps from either end. The second search
+ends one code from the static sweep's in 13 of the 30 samples, within the 1 LSB that the row allows,
+and its sweep changes once in every sample. The nominal part's trips on the same 2 mV/us fall read
+0.6 to 2.2 mV low at ss_cold (the trip sweep above), so the comparator's delay on the fall accounts
+for part of the low side and each sample's residual offset after the search for the rest. The main
+channel in the same samples trips at 1.5491 to 1.5514 V with codes 8 to 22.
 
 Power-amplifier tap ratios over mismatch
 ----------------------------------------
