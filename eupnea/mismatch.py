@@ -5,7 +5,7 @@ import sys
 from .measure import code_at, first_fall, logic_edges, value_at
 from .monitor import calibration, trim_bits
 from .offset import input_offset_mv
-from .sweep import static_code, static_sweep, transitions
+from .sweep import code_figures, static_sweep
 from .waves import MeasureError, post_main
 
 # schedule of bench/mismatch.sp and ew_cal_sweep_mismatch.vvp, in seconds
@@ -29,19 +29,11 @@ def measure(waves):
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
     trimmed = trip(TRIMMED_FALL, "trimmed")
-    levels = static_sweep(waves, SWEEP_START)
-    expected = static_code(levels)
     return {
         "vtrip_fall": trimmed,
         "offset_after_mv": input_offset_mv(trimmed),
         "cycles": cycles,
-        "code": code,
-        "code_static": expected,
-        "code_error": abs(code - expected),
-        "code_margin": min(code, 31 - code),
-        "sweep_transitions": transitions(levels),
-        "cmp_at_code0": int(levels[0]),
-        "cmp_at_code31": int(levels[-1]),
+        **code_figures(code, static_sweep(waves, SWEEP_START)),
     }
 
 

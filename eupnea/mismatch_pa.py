@@ -9,7 +9,7 @@ from .measure import code_at, first_fall, logic_edges, value_at
 from .monitor import calibration, trim_bits
 from .patrips import nominal_trip
 from .run import ROOT, link_image, run_ngspice, substitute
-from .sweep import static_code, static_sweep, transitions
+from .sweep import code_figures, static_sweep
 from .waves import MeasureError, print_figures, read_wrdata
 
 # schedule of bench/mismatch_pa.sp and ew_cal_sweep_mismatch_pa.vvp, in seconds
@@ -47,29 +47,20 @@ def measure(waves, pa_code):
                                                       PA_FALL, "PA_RESET_N does not fall during its slow fall"))
 
     code = code_at(t, trim_bits(waves), vdd, CODE_TIME)
-    levels = static_sweep(waves, SWEEP_START)
-    expected = static_code(levels)
     code2 = code_at(t, [waves[f"v(xdut.e{bit})"] for bit in (4, 3, 2, 1, 0)], vdd, PA_CODE_TIME)
-    levels2 = static_sweep(waves, SWEEP_START, bits="e", cmp="cmp2")
-    expected2 = static_code(levels2)
+    second = code_figures(code2, static_sweep(waves, SWEEP_START, bits="e", cmp="cmp2"))
     return {
         "vtrip_fall": trimmed,
         "cycles": cycles,
-        "code": code,
-        "code_static": expected,
-        "code_error": abs(code - expected),
-        "code_margin": min(code, 31 - code),
-        "sweep_transitions": transitions(levels),
-        "cmp_at_code0": int(levels[0]),
-        "cmp_at_code31": int(levels[-1]),
+        **code_figures(code, static_sweep(waves, SWEEP_START)),
         "pa_code": pa_code,
         "pa_vtrip_fall": pa_trip,
         "pa_trip_error_mv": (pa_trip - nominal_trip(pa_code)) * 1e3,
         "code2": code2,
-        "code2_static": expected2,
-        "code2_error": abs(code2 - expected2),
-        "code2_margin": min(code2, 31 - code2),
-        "sweep2_transitions": transitions(levels2),
+        "code2_static": second["code_static"],
+        "code2_error": second["code_error"],
+        "code2_margin": second["code_margin"],
+        "sweep2_transitions": second["sweep_transitions"],
     }
 
 

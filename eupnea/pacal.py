@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .measure import code_at, crossings, logic_edges, ratio_crossing, window_max
-from .sweep import static_code, static_sweep, transitions
+from .sweep import code_figures, static_sweep
 from .waves import MeasureError, post_main
 
 # schedule of bench/pacal.sp and ew_cal_sweep_pacal.vvp, in seconds
@@ -44,17 +44,7 @@ def measure(waves):
     }
 
     code = code_at(t, second_bits(waves), vdd, SWEEP_START - 1e-6)
-    levels = static_sweep(waves, SWEEP_START, bits="e", cmp="cmp2")
-    expected = static_code(levels)
-    figures.update({
-        "code": code,
-        "code_static": expected,
-        "code_error": abs(code - expected),
-        "code_margin": min(code, 31 - code),
-        "sweep_transitions": transitions(levels),
-        "cmp_at_code0": int(levels[0]),
-        "cmp_at_code31": int(levels[-1]),
-    })
+    figures.update(code_figures(code, static_sweep(waves, SWEEP_START, bits="e", cmp="cmp2")))
     return figures
 
 

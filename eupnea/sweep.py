@@ -73,6 +73,20 @@ def transitions(levels):
     return sum(1 for a, b in zip(levels, levels[1:]) if a != b)
 
 
+def code_figures(code, levels):
+    """A searched code against the static sweep of the same circuit, and the sweep's own checks."""
+    expected = static_code(levels)
+    return {
+        "code": code,
+        "code_static": expected,
+        "code_error": abs(code - expected),
+        "code_margin": min(code, 31 - code),
+        "sweep_transitions": transitions(levels),
+        "cmp_at_code0": int(levels[0]),
+        "cmp_at_code31": int(levels[-1]),
+    }
+
+
 def decision_delays(waves, start, stop, prefix="xdut."):
     """Time from each trim change during the search to the CMP edge that follows it, within one bit period."""
     t = waves["time"]
