@@ -73,7 +73,9 @@ by `divider_ratio_fall` (0.5702 at ss_cold), the falling tap one unit high by `m
 ff_hot), the search that keeps a bit when CMP is low by `logic_bench` (20 failed checks), and the
 power-amplifier divider's PMOS head switch by `pa_vdd_zero` (11.4 mA from VPA at ff_hot). The rows
 are copied from `spec/table.md` of that run, without its Least and Greatest columns. The later
-commits change only the documents and `signoff/pending`.
+commits change the documents and `signoff/pending`, and one of them (de54f20) the measurement scripts
+of the mismatch and second-search testbenches, which print the same figures from that run's waveforms
+(mismatch samples 1, 7 and 14 and the second search at the three corners).
 
 `make test` took 2605 s in that run, over the specification's aim of 30 minutes, and the item stands
 in `signoff/pending`. The testbenches took 278 minutes of CPU, of which the 30 mismatch samples took
