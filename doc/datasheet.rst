@@ -100,6 +100,9 @@ Operating conditions
      - 20
      - fF
 
+The trips scale with VREF, because the falling trip is VREF divided by the falling tap's ratio
+(0.58064), so the allowed 1 % of VREF moves it by 1 %, about 16 mV.
+
 The reference must be valid before the monitor's internal power-on reset (POR_N) releases the
 calibration logic, which happens between 1.36 and 1.40 V on a rising supply. The monitor can't tell a
 late reference from a high supply: a reference that arrives after the search has begun leaves the
@@ -148,24 +151,28 @@ raises CAL_DONE. The code is held from then on.
 
 While RESET_N is asserted the comparator sees the rising tap, and once it is released the falling
 tap, so a part that finishes its search with the supply between the two trips waits for the rising
-trip before the first release. A droop below the falling trip asserts RESET_N within about 0.3 us of
-the supply crossing the trip at 0.1 V/us. A supply that falls below the POR_N threshold (1.34 to
-1.37 V) resets the logic, which calibrates again when the supply returns, and the release then
-follows about 40 us after the supply is back above the rising trip.
+trip before the first release. A droop below the falling trip asserts RESET_N within 0.54 us of the
+supply crossing the trip at 0.1 V/us, at the slowest corner (ss_cold, CI run of 64bde84). Mismatch
+can make a part slower, and the mismatch samples were not run on the droop. A supply that falls
+below the POR_N threshold (1.34 to 1.37 V) resets the logic, which calibrates again when the supply
+returns, and the release then follows about 40 us after the supply is back above the rising trip.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 23c5482 (``.ci/run``, ``signoff run
-signoff/eupnea.toml``), which simulated the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
-resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and 30 mismatch samples at ss_cold.
+Every figure below but the two droop rows comes from the CI run of commit 23c5482 (``.ci/run``,
+``signoff run signoff/eupnea.toml``), which simulated the three corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and 30 mismatch
+samples at ss_cold.
 Min and max are over the corners, or over the samples where the conditions say so, and typ is tt.
 The Netlist column says what was simulated. Extracted means the whole monitor with ew_core (the
 preamplifier and trim DAC) as Magic extracted it from its layout and the other blocks as
-schematics. Schematic means a block testbench without ew_core. Model means the Verilog-A model.
-That run predates the drawing of the divider, stage 2, the bias and the hold block. The README
-gives the rows of the CI run in which every analog block is extracted, and this table has not yet
-been brought up to that run.
+schematics. All extracted means every block of the main channel as extracted, without the
+power-amplifier channel. Schematic means a block testbench without ew_core. Model means the
+Verilog-A model. The run of 23c5482 predates the drawing of the divider, stage 2, the bias and the
+hold block. The droop rows come from the CI run of 64bde84, in which every analog block is
+extracted and whose rows the README gives. The rest of the table has not yet been brought up to
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -179,47 +186,47 @@ been brought up to that run.
      - Unit
      - Netlist
    * - Falling trip after calibration
-     - supply falling at 1 mV/us
+     - VREF = 0.9 V, supply falling at 1 mV/us
      - 1.5503
      - 1.5505
      - 1.5508
      - V
      - extracted
    * - Falling trip after calibration, mismatch
-     - 30 samples, ss_cold, mean 1.5498 V, sd 1.40 mV
+     - VREF = 0.9 V, 30 samples, ss_cold, mean 1.5498 V, sd 1.40 mV
      - 1.5465
      -
      - 1.5529
      - V
      - extracted
    * - Rising trip
-     - supply rising at 1 mV/us
+     - VREF = 0.9 V, supply rising at 1 mV/us
      - 1.5834
      - 1.5838
      - 1.5844
      - V
      - extracted
    * - Hysteresis, rising less falling trip
-     - 1 mV/us
+     - VREF = 0.9 V, 1 mV/us
      - 32.6
      - 33.2
      - 34.1
      - mV
      - extracted
    * - RESET_N low after the supply falls through the trip
-     - 0.1 V/us from 1.8 V, to 10 % of the supply
-     - 0.26
-     - 0.32
-     - 0.40
+     - 0.1 V/us from 1.8 V, to 10 % of the supply, CI run of 64bde84
+     -
+     -
+     - 0.54
      - us
-     - extracted
+     - all extracted
    * - RESET_N low after the supply falls through 1.55 V
-     - droop to 0.5 V after calibration
-     - 0.26
-     - 0.32
-     - 0.32
+     - droop to 0.5 V in 2 us after calibration, to 10 % of the supply, CI run of 64bde84
+     -
+     - 0.45
+     - 0.45
      - us
-     - extracted
+     - all extracted
    * - RESET_N level while held
      - from 1.1 V on a 10 us ramp until release, share of the supply
      -
@@ -333,7 +340,7 @@ been brought up to that run.
      - us
      - extracted
    * - Falling trip of the model after its calibration
-     - parameters from block simulations at the corner
+     - VREF = 0.9 V, parameters from block simulations at the corner
      - 1.5503
      - 1.5505
      - 1.5509
@@ -501,8 +508,9 @@ which the transistor mismatch samples above do.
 **Falling trip over the supply's fall rate, on the model.** The same make target ran the nominal
 model at ss_cold through falls from 1.60 V at rates from 0.01 to 1 V/us, and took the supply at
 which RESET_N crosses half the supply. The trip falls with the rate because of the comparator's
-decision time. On transistors at 0.1 V/us, RESET_N fell to 10 % of the supply 0.26 to 0.40 us after
-the supply passed the trip (the first table), which the model puts at 0.24 us.
+decision time. On transistors at 0.1 V/us, RESET_N fell to 10 % of the supply up to 0.54 us after
+the supply passed the trip (ss_cold, CI run of 64bde84, the first table). The model of this record
+puts it at 0.24 us.
 
 .. list-table::
    :header-rows: 1

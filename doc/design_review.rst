@@ -444,7 +444,8 @@ covers each one.
    * - E6
      - The datasheet falls short of what a user designs with.
      - Serious
-     - Not done yet.
+     - Mostly not done yet. The droop response now comes from the CI run of 64bde84, and the trip
+       conditions name VREF = 0.9 V beside a sentence on the trips' scaling with VREF.
      - listed in ``signoff/pending`` (datasheet)
    * - E7
      - The model had no POR_N release delay and drew its supply current at 0 V.
