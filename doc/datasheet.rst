@@ -101,7 +101,7 @@ Operating conditions
      - fF
 
 The trips scale with VREF, because the falling trip is VREF divided by the falling tap's ratio
-(0.58064), so the allowed 1 % of VREF moves it by 1 %, about 16 mV.
+(0.58064, the divider row), so the allowed 1 % of VREF moves it by 1 %, about 16 mV.
 
 The reference must be valid before the monitor's internal power-on reset (POR_N) releases the
 calibration logic, which happens between 1.36 and 1.40 V on a rising supply. The monitor can't tell a

@@ -244,7 +244,7 @@ crossings of process, supply, temperature and passives, with every block drawn, 
 the Records (a reference that arrives after the search has begun, the divider's ratio spread, the
 mended core's offset spread and the CI time budget) and the datasheet (the model's 1,000-sample
 calibration and fall-rate sweep, the trip's drift between 0 and 70 C, and the comparator's noise).
-The datasheet's table, but for its two droop rows, its records and the late-reference record
+The datasheet's table (but for its two droop rows) and records, and the late-reference record,
 predate the drawn blocks, and are listed in `signoff/pending` until they are redone.
 
 ## Drawn blocks
